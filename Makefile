@@ -1,0 +1,38 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+CONTROLLER := $(BUILD)/controller/controller.so
+PYTHON ?= python3
+
+.PHONY: all netlists controller conversion test clean
+
+all: netlists controller
+
+# LEAF NETLISTS
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+netlists: $(NETLISTS)
+
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(@D)/$*.log; exit 1; }
+
+# MAIN JOB
+# one conversion run at the typical corner: three flash levels, codes printed
+conversion: all
+	signoff sim signoff/column.toml column --corner tt
+
+# TESTS AND SIGN-OFF
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

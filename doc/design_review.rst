@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who read only the
+specification and the plan, worked concrete cases through it by hand and
+reported faults they could show with a failing case. A second reading of the
+plan added two cases (O1 and O2). Each row gives the failing case, its
+severity, what the design does about it, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The ramp slope set for the clamped load gives 2.9 mV a step once the
+       clamp opens, because the coupling capacitor is then in series with the
+       comparator input's 20 to 40 fF. Full scale shrinks to about 175 codes.
+     - serious
+     - The ramp capacitor equals the column line's 1 pF and the current is set
+       for the open-clamp load of about 1.03 pF. The pre-run is 32 steps into
+       the clamped load.
+     - The column bench prints lsb_mv at every corner. The ramp bench loads
+       the ramp through a coupling capacitor into a floating 30 fF node.
+   * - R2
+     - A ramp_rst pulse inside the counted reset ramp starts that ramp a step
+       late, so every code reads 1 LSB low.
+     - serious
+     - Both ramps start on the count-0 edge, with ramp_rst falling and cmp_en
+       rising together, and the decision on that edge is ignored in both.
+     - Controller testbench: exact code for a known difference at zero
+       offset, code 0 for equal samples, ramp_rst falling on the count-0 edge
+       in both phases.
+   * - R3
+     - With delta-reset sampling the first flash lands on a photodiode that
+       was never reset, so the first conversion saturates or never crosses.
+     - serious
+     - The bench row driver resets the pixel once before the first flash, and
+       flashes fall between rows.
+     - function_typical and function need all three conversions.
+   * - R4
+     - At 0.2 V common mode, slow corner, both devices of the input gates are
+       below threshold, and the offset change sigma is estimated at 16 to
+       18 mV against 12 mV.
+     - serious
+     - Forward body bias of the comparator n-well (vpb), eight separate input
+       units, the fewest feedback units, offset against common mode
+       characterised at slow on the schematic.
+     - offset_change (50 samples at slow), and the slow common-mode sweep in
+       the comparator note.
+   * - R5
+     - Near 0.24 V common mode at slow the feedback gates regenerate at their
+       own switching point with a few nA a unit; hand estimate 180 to 330 ns
+       against 160 ns.
+     - serious
+     - vpb forward bias, small loads on x and y, feedback units set by the
+       common-mode sweep, conversions placed at vrst = 0.3 V.
+     - resolution at cm_frac 0.25 at every corner.
+   * - R6
+     - At 0.95 V common mode the input NMOS are about fifteen times stronger a
+       unit than the hvt feedback PMOS, so the feedback may not hold the
+       winning node.
+     - serious
+     - vpb forward bias and the feedback count from the common-mode sweep.
+     - resolution at cm_frac 1.0. Runs at the skewed process corners are not
+       done yet and stand in the pending list.
+   * - R7
+     - A saturated pixel pulls the column to about 0.1 V at the signal sample,
+       so after the reset the coupled input reaches about 2.1 V, above the
+       1.8 V rating of the NAND2 inputs and the clamp drain.
+     - serious
+     - A floor device in the bias block keeps the column line above about
+       0.8 V.
+     - The overload bench and the project's own rows on inp and inn.
+   * - R8
+     - A raw offset sigma of 15 to 17 mV against a reset window of about
+       plus or minus 32 mV clips the reset count of about 5 % of columns.
+     - serious
+     - The levers of R4 also reduce the raw offset. The reset count is
+       centred at 16 by the pre-run length.
+     - offset_raw is reported beside offset_change. A mismatch run of the
+       column's reset count is not done yet and stands in the pending list.
+   * - R9
+     - Unequal capacitance behind the coupling capacitors made the kickback
+       of the NAND2 inputs partly differential.
+     - minor
+     - The ramp capacitor equals the column line's capacitance.
+     - The offset and resolution benches drive the comparator through the
+       coupling network with both source capacitances.
+   * - R10
+     - With equal inputs during the clamp the comparator never splits and the
+       done detector never ends evaluation.
+     - minor
+     - cmp_en is low outside the ramps.
+     - The power row, and the controller testbench's phase table.
+   * - R11
+     - The CPU budget left out the agreement bench, the model's
+       characterisation, the drawn blocks and the faults.
+     - minor
+     - The plan's CPU table was redone.
+     - CI's measured wall time, given in the README.
+   * - R12
+     - The LSB moves with the MIM corner by about 11 %.
+     - minor
+     - The column bench prints the measured LSB at each corner and the
+       datasheet gives the full scale there.
+     - lsb_mv in the column bench.
+   * - R13
+     - Delta-reset sampling takes the reset kT/C twice, and the dark column
+       level at slow is about 1.6 V.
+     - minor
+     - Both figures corrected in the plan.
+     - The noise bench and the column bench.
+   * - R14
+     - Clamp leakage at 70 C on 1 pF gives up to 0.25 LSB over a row.
+     - minor
+     - Minimum clamp switches.
+     - code_error at the fast corner.
+   * - O1
+     - An overexposed pixel never crosses in the signal ramp. A controller
+       that captures a count only at a crossing keeps a cleared signal count
+       of 0 or the previous pixel's, and the brightest pixel reads black.
+     - serious
+     - A ramp with no crossing counts as its full length: 288 for the signal
+       ramp, 31 for the reset ramp, with over raised. An overexposed pixel
+       reads 255.
+     - Controller testbench cases with no crossing in either ramp. The
+       model is not built yet; its case stands in the pending list.
+   * - O2
+     - The plan defined the outputs only for the 370 active steps. Left at 0
+       in idle, the clamp is open and the ramp is not reset, so the ramp
+       charges to vdd18 and the floating inn follows to about 2.2 V at the
+       fast corner, above the 1.8 V gate rating. A falling row_sel with an
+       open clamp pushes inp below ground.
+     - serious
+     - In idle and reset the controller holds row_sel 0, row_rst 0, clamp 1,
+       ramp_rst 1, cmp_en 0, and returns to idle with the clamp closing in
+       the same edge as row_sel falls.
+     - Controller testbench idle levels. The overload bench watches both
+       inputs through a conversion and a 1 ms idle.

@@ -1,0 +1,136 @@
+import numpy as np
+import pytest
+
+from naha_column import column
+from naha_column.waveform import WaveformError
+
+STEP = 400e-9
+SAMPLE = 20e-9
+
+
+def synthetic_rows(specs, lsb=2e-3, step=STEP):
+    """A table as the column bench writes it, for rows of (signal_v, reset_v, reset_count, code, over)."""
+    row_steps = 8 + 32 + 2 + 32 + 8 + 288 + 10
+    total = len(specs) * row_steps + 10
+    time = np.arange(0, total * step, SAMPLE)
+    table = {name: np.zeros_like(time) for name in ["time"] + column.VECTORS}
+    table["time"] = time
+    table["clamp_in"][:] = 1
+    table["col"][:] = 1.6
+    table["clk"][(time % step) < step / 2] = 1
+
+    for number, (signal_v, reset_v, reset_count, code, over) in enumerate(specs):
+        base = (5 + number * row_steps) * step
+        clamp_open = base + 40 * step
+        reset_start = clamp_open + 2 * step
+        signal_start = reset_start + 40 * step
+        signal_stop = signal_start + 288 * step
+
+        inside = (time >= base) & (time < signal_stop)
+        table["clamp_in"][(time >= clamp_open) & (time < signal_stop)] = 0
+        table["col"][inside] = np.where(time[inside] < reset_start + 34 * step, signal_v, reset_v)
+        table["cmp_en_in"][(time >= reset_start) & (time < reset_start + 32 * step)] = 1
+        table["cmp_en_in"][(time >= signal_start) & (time < signal_stop)] = 1
+
+        ramp = (time >= signal_start) & (time < signal_stop)
+        table["ramp"][ramp] = (time[ramp] - signal_start) / step * lsb
+
+        decided = (time >= reset_start + (reset_count + 0.5) * step) & (time < reset_start + 32.5 * step)
+        table["decision"][decided] = 1
+        valid = (time >= signal_stop) & (time < signal_stop + step)
+        table["valid"][valid] = 1
+        later = time >= signal_stop
+        table["over"][later] = float(over)
+        for bit in range(8):
+            table[f"code{bit}"][later] = float((code >> bit) & 1)
+    return table
+
+
+def test_known_codes_and_error():
+    specs = [(1.55, 1.60, 16, 25, False), (1.34, 1.60, 15, 131, False), (1.14, 1.60, 17, 229, False)]
+    rows = column.measure_rows(synthetic_rows(specs))
+    result = column.figures(rows, 3)
+
+    assert [row.code for row in rows] == [25, 131, 229]
+    assert [row.reset_count for row in rows] == [16, 15, 17]
+    assert result["lsb_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert rows[1].ideal == pytest.approx(130.0, rel=1e-3)
+    assert result["code_error_lsb"] == pytest.approx(1.0, abs=0.01)
+    assert result["converted"] == 1
+
+
+def test_ramp_of_twice_the_slope_halves_the_ideal():
+    specs = [(1.55, 1.60, 16, 25, False), (1.34, 1.60, 16, 130, False), (1.14, 1.60, 16, 230, False)]
+    rows = column.measure_rows(synthetic_rows(specs, lsb=4e-3))
+    assert rows[1].ideal == pytest.approx(65.0, rel=1e-3)
+    assert column.figures(rows, 3)["code_error_lsb"] > 60
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
+def test_worst_row_in_both_orders(order):
+    base = [(1.55, 1.60, 16, 25, False), (1.34, 1.60, 16, 132, False), (1.14, 1.60, 16, 230, False)]
+    specs = [base[index] for index in order]
+    result = column.figures(column.measure_rows(synthetic_rows(specs)), 3)
+    assert result["code_error_lsb"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_codes_falling_with_light_do_not_convert():
+    specs = [(1.14, 1.60, 16, 230, False), (1.34, 1.60, 16, 130, False), (1.55, 1.60, 16, 25, False)]
+    assert column.figures(column.measure_rows(synthetic_rows(specs)), 3)["converted"] == 0
+
+
+def test_clipped_reset_count_or_over_does_not_convert():
+    clipped = [(1.55, 1.60, 31, 25, False), (1.34, 1.60, 16, 130, False), (1.14, 1.60, 16, 230, False)]
+    assert column.figures(column.measure_rows(synthetic_rows(clipped)), 3)["converted"] == 0
+    over = [(1.55, 1.60, 16, 25, False), (1.34, 1.60, 16, 130, True), (1.14, 1.60, 16, 230, False)]
+    assert column.figures(column.measure_rows(synthetic_rows(over)), 3)["converted"] == 0
+
+
+def test_missing_row_fails():
+    specs = [(1.55, 1.60, 16, 25, False), (1.34, 1.60, 16, 130, False)]
+    with pytest.raises(WaveformError):
+        column.figures(column.measure_rows(synthetic_rows(specs)), 3)
+
+
+def write_table(path, table, keep=None):
+    names = list(table)
+    lines = [" ".join(names)]
+    count = len(table["time"]) if keep is None else keep
+    for index in range(count):
+        lines.append(" ".join(f"{table[name][index]:.9e}" for name in names))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    specs = [(1.55, 1.60, 16, 25, False), (1.34, 1.60, 16, 130, False), (1.14, 1.60, 16, 230, False)]
+    path = tmp_path / "column.dat"
+    write_table(path, synthetic_rows(specs))
+    assert column.main([str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert "converted = 1" in printed
+    assert "code_error_lsb = " in printed
+
+
+def test_truncated_table_fails(tmp_path):
+    specs = [(1.55, 1.60, 16, 25, False), (1.34, 1.60, 16, 130, False), (1.14, 1.60, 16, 230, False)]
+    table = synthetic_rows(specs)
+    path = tmp_path / "column.dat"
+    write_table(path, table, keep=len(table["time"]) // 2)
+    assert column.main([str(path)]) != 0
+
+
+def test_missing_table_fails(tmp_path):
+    assert column.main([str(tmp_path / "none.dat")]) != 0
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "column.dat"
+    path.write_text("time col\n0 1\n1e-9 x\n2e-9 1\n")
+    with pytest.raises(WaveformError):
+        column.read_table(path)
+
+
+def test_missing_vector_fails(tmp_path):
+    path = tmp_path / "column.dat"
+    path.write_text("time col\n0 1\n1e-9 1\n2e-9 1\n")
+    assert column.main([str(path)]) != 0
