@@ -34,5 +34,20 @@ test: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# CONTROLLER
+# vlnggen names its library after the first .v source and skips .sv names,
+# so the sources are linked under .v names and read with -sv.
+CONTROLLER_RTL := rtl/controller.sv rtl/controller_cosim.sv
+
+controller: $(CONTROLLER)
+
+$(CONTROLLER): $(CONTROLLER_RTL)
+	rm -rf $(@D)
+	@mkdir -p $(@D)
+	ln -s $(abspath rtl/controller.sv) $(@D)/controller.v
+	ln -s $(abspath rtl/controller_cosim.sv) $(@D)/controller_cosim.v
+	cd $(@D) && ngspice vlnggen -- -sv --top-module controller_cosim controller.v controller_cosim.v >vlnggen.log 2>&1
+	@test -s $@ || { echo "vlnggen built no $@"; cat $(@D)/vlnggen.log; exit 1; }
+
 clean:
 	rm -rf $(BUILD)

@@ -47,7 +47,10 @@ adecision [decision] [d_cmp] clock_in
 .model logic_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-10 fall_delay=1e-10)
 
 * CONTROLLER
-CONTROLLER_LINES
+acontroller [d_clk d_rst_n d_start d_cmp]
++ [d_row_sel d_row_rst d_clamp d_ramp_rst d_cmp_en
++ d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_over] controller_model
+.model controller_model d_cosim(simulation="$ROOT/build/controller/controller.so" delay=1e-10)
 
 * ROW DRIVER
 arowrst [d_row_rst d_init] d_row_rst_n nor_gate
@@ -72,8 +75,6 @@ xcol pd col row_sel row_rst_n ibias vrst clk clamp_drive ramp_rst_drive cmp_en_d
 aobserve [d_clamp d_cmp_en d_valid d_over d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7]
 + [clamp_in cmp_en_in valid over code0 code1 code2 code3 code4 code5 code6 code7] observe_level
 .model observe_level dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
-robserve1 clamp_in 0 1meg
-robserve2 cmp_en_in 0 1meg
 
 .save clk col decision xcol.ramp xcol.inp xcol.inn clamp_in cmp_en_in valid over
 + code0 code1 code2 code3 code4 code5 code6 code7 vdd vdd18 vdd33 i(vvdd) i(vvdd18) i(vvdd33)

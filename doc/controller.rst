@@ -1,0 +1,209 @@
+Controller
+==========
+
+The controller sequences one row of the column and turns the two comparator
+decisions of that row into an 8-bit code by digital CDS. It is synthesisable
+SystemVerilog (``rtl/controller.sv``) with one clock, the rising edge of the
+2.5 MHz bench clock, so one step lasts 400 ns. In the column benches it runs
+inside ngspice through d_cosim, compiled by Verilator from the wrapper
+``rtl/controller_cosim.sv``.
+
+Ports
+-----
+
+========  =========  =====  ==================================================
+Port      Direction  Width  Function
+========  =========  =====  ==================================================
+clk       in         1      2.5 MHz clock, rising edge active
+rst_n     in         1      reset, active low, asserts asynchronously
+start     in         1      starts a row when sampled high while idle
+cmp       in         1      level-shifted comparator decision, 1 when the
+                            ramp is above the column
+row_sel   out        1      row select
+row_rst   out        1      pixel reset pulse in the gap
+clamp     out        1      clamps both coupled comparator inputs to vrst
+ramp_rst  out        1      holds the ramp at 0 V
+cmp_en    out        1      enables the comparator during the ramps
+code      out        8      clip(signal - reset, 0, 255)
+valid     out        1      high for one clock when code and over update
+over      out        1      a count saturated in the last row
+========  =========  =====  ==================================================
+
+The pre-run length is the parameter ``PRE_STEPS`` (default 32, legal 1 to 512).
+It sets where the reset count sits for a comparator with no offset, and it is
+tuned from the measured ramp slopes.
+
+Sequence
+--------
+
+All outputs are registers and change on the rising edge. A row starts on the
+edge where the controller is idle and samples ``start`` high. The row takes
+``PRE_STEPS + 338`` steps, which is 370 steps (148 us) by default.
+
+===========  =========  =======  ===============  =====  =========  ======
+Phase        Steps      row_sel  row_rst          clamp  ramp_rst   cmp_en
+===========  =========  =======  ===============  =====  =========  ======
+idle         any        0        0                1      1          0
+settle       8          1        0                1      1          0
+pre-run      PRE_STEPS  1        0                1      0          0
+hold         2          1        0                0      0, then 1  0
+reset ramp   32         1        0                0      0          1
+gap          8          1        1 in steps 1, 2  0      1          0
+signal ramp  288        1        0                0      0          1
+===========  =========  =======  ===============  =====  =========  ======
+
+Steps inside a phase are counted from 0. If ``start`` is still high on the
+edge that ends the signal ramp, the next row begins on that edge. Otherwise
+the controller returns to idle, and ``clamp`` and ``ramp_rst`` rise on the
+same edge as ``row_sel`` falls.
+
+Counts and code
+---------------
+
+Both ramps start the same way. ``ramp_rst`` is high in the step before count 0
+and falls on the count-0 edge, together with the rise of ``cmp_en``. The
+comparator evaluates in the low half of each enabled step, so:
+
+- The decision for count k is ``cmp`` sampled on the edge that ends step k.
+  For the last count this is the first edge after the ramp, which is still
+  sampled.
+- The sample taken on the count-0 edge belongs to the step before, where the
+  latch still holds the previous phase's result. It is ignored in both ramps.
+- The reset count (5 bits) is the first k in 0 to 31 whose decision is 1. If
+  there is none, the count is 31 and ``over`` is set.
+- The signal count (9 bits) is the first k in 0 to 287 whose decision is 1.
+  If there is none, the count is 288 and ``over`` is set, so an overexposed
+  pixel reads 255.
+- ``code`` and ``over`` update on the edge that takes the last signal decision,
+  with ``valid`` high for the following clock. They hold until the next row's
+  update.
+
+Note that ``cmp`` has no synchronizer. The comparator and level shifter must
+settle within the low half of the clock, and a synchronizer would delay every
+decision by one step.
+
+==============  =====  ===========  ==============================================
+Register        Width  Reset value  Contents
+==============  =====  ===========  ==============================================
+phase           3      idle         current phase
+step            9      0            step within the phase, and the count in a ramp
+reset_count     5      0            reset count, preset to 31 in the hold phase
+signal_count    9      0            signal count, preset to 288 in the gap
+reset_found     1      0            a reset decision has been taken
+signal_found    1      0            a signal decision has been taken
+rst_n_sync      2      0            reset release
+==============  =====  ===========  ==============================================
+
+Reset
+-----
+
+``rst_n`` low puts every output at its idle level at once, with ``code``,
+``over`` and ``valid`` at 0. The release passes through two flops, so a
+``start`` that is already high when ``rst_n`` rises is taken on the third rising
+edge after the release.
+
+Cosimulation
+------------
+
+``make controller`` builds ``build/controller/controller.so`` with
+``ngspice vlnggen``. The script names its library after the first ``.v`` source
+and skips ``.sv`` names, so the Makefile links the sources under ``.v`` names
+and passes ``-sv`` to Verilator.
+
+Verilator reorders a module's ports, so the wrapper has one input vector and
+one output vector. d_cosim maps the first node of each vector to its most
+significant bit:
+
+======  ===========================================================================
+Vector  Nodes in order
+======  ===========================================================================
+input   clk rst_n start cmp
+output  row_sel row_rst clamp ramp_rst cmp_en code[7] ... code[0] valid over
+======  ===========================================================================
+
+The lines below are those of the smoke deck. Under signoff the library path is
+written ``$ROOT/build/controller/controller.so``. Outside signoff a relative
+path is taken from the folder where ngspice runs. ::
+
+   acontroller [clk_d rst_n_d start_d cmp_d]
+   + [row_sel_d row_rst_d clamp_d ramp_rst_d cmp_en_d
+   +  code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d over_d]
+   + controller_model
+   .model controller_model d_cosim simulation="$ROOT/build/controller/controller.so" delay=100p
+   .model input_bridge adc_bridge in_low=0.6 in_high=1.2 rise_delay=100p fall_delay=100p
+   .model output_bridge dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=2n t_fall=2n
+
+The bridges' thresholds and levels accept parameters (``out_high={vdd18}``).
+Every XSPICE bridge and gate delay defaults to 1 ns, so each one is set.
+
+Two properties of the cosimulated model matter in a bench:
+
+- d_cosim starts every output at 0, and the Verilator model runs only when an
+  input changes. The outputs therefore take their reset levels on the first
+  rising clock edge with ``rst_n`` low, and ``clamp`` and ``ramp_rst`` are low
+  until then. A bench must keep ``rst_n`` low over at least one rising edge
+  before it relies on the switch lines.
+- The model is two-state. An unknown bridge input is dropped and the input
+  keeps its previous level.
+
+Verification
+------------
+
+The testbench ``tests/controller_tb.sv`` drives ``cmp`` at each falling edge,
+as the comparator latch does, and holds a chosen stale level outside the
+ramps, which is what the controller sees on the count-0 edges. In every step
+of every case it checks the five sequence outputs against the table above, and
+``code``, ``over`` and ``valid`` against the expected values. It also counts
+unknown outputs at every clock from the second edge that sees ``rst_n`` low.
+
+======================  ==============  ===============  =======  =============  =====
+Case                    Reset crossing  Signal crossing  Stale    Code           over
+======================  ==============  ===============  =======  =============  =====
+reset_release           16              116              0        100            0
+known_difference        16              116              0        100            0
+equal_samples           16              16               0        0              0
+signal_no_crossing      16              none             0        255            1
+reset_no_crossing       none            200              0        169            1
+negative_difference     20              5                0        0              0
+stale_decision_ignored  3               110              1        107            0
+first_counts            0               37               0        37             0
+last_counts             31              287              1        255            0
+last_signal_count_only  5               287              0        255            0
+single_step_decisions   12 (one step)   140 (one step)   0        128            0
+back_to_back            10, 10, 25      265, 264, 26     0, 1, 1  255, 254, 1    0
+reset_mid_row           16              116              1        100            0
+======================  ==============  ===============  =======  =============  =====
+
+In ``reset_release`` the inputs are unknown while ``rst_n`` is low and
+``start`` rises with the release. In ``reset_mid_row`` ``rst_n`` falls in the
+middle of a signal ramp, and the outputs are checked 1 ns later.
+
+What was run, with Icarus Verilog 13.0, Verilator 5.046 and ngspice-45:
+
+==============================================  ================================
+Run                                             Result
+==============================================  ================================
+Icarus testbench, ``PRE_STEPS`` 32 and 20       13 cases each, 0 mismatches,
+(pytest)                                        0 unknown outputs
+Icarus elaboration, ``PRE_STEPS`` 0 (pytest)    fails with the range error
+Verilator lint with ``-Wall`` (pytest)          no warnings
+Smoke deck (pytest)                             codes 100 and 255, over 0 and 1,
+                                                valid high 2.00 clocks in two rows
+Smoke deck lengthened to 1 ms (once)            1.2 s on one thread
+Testbench compiled by Verilator with            0 mismatches (two-state, so
+``--timing`` (once)                             unknowns are not seen)
+Yosys ``read_slang`` and ``synth`` (once)       49 flops, no latches
+Testbench against 16 faulty copies of the       13 caught, and the other 3 are
+controller (once)                               not visible at the ports
+==============================================  ================================
+
+The smoke deck closes the loop through ngspice. An ideal 2.5 nA source into
+1 pF makes a ramp of 1 mV a step, reset by ``ramp_rst``. A clocked latch compares
+it with a level that is 16 mV in the reset ramp and 116 mV in the signal ramp
+of the first row (code 100) and 516 mV in the signal ramp of the second row
+(no crossing, code 255 with ``over``). The latch holds its decision between
+ramps, so the first row's signal ramp starts with a stale 1 on its count-0
+edge.
+
+Not run yet: the kit's OpenROAD flow and its timing, a gate-level simulation,
+and the column bench with the transistor blocks.
