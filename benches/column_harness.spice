@@ -17,7 +17,7 @@ vclk clk_source 0 pulse(0 {vdd18} 0 2n 2n 198n 400n)
 rclk clk_source clk 100
 
 * PHOTODIODE AND ARRAY LOAD
-dpd vss pd sky130_fd_pr__diode_pw2nd_05v5 area=20 pj=18
+xpd vss pd sky130_fd_pr__diode_pw2nd_05v5 area=42 perim=26
 carray col vss 1p
 
 * CONTROLLER INPUTS

@@ -4,8 +4,8 @@ naha-column: one overexposed pixel, then a long idle
 .include $ROOT/benches/column_harness.spice
 
 * FLASH CURRENT AND ROW START
-* 50 nA for 5 us empties the photodiode, far past full scale
-iflash pd vss pwl(0 0 4u 0 4.01u 50n 9u 50n 9.01u 0)
+* 60 fC, three times full scale; more would forward-bias pd, where the diode model stops
+iflash pd vss pwl(0 0 4u 0 4.01u 12n 9u 12n 9.01u 0)
 vstart start_source 0 pwl(0 0 10.1u 0 10.11u 1 10.5u 1 10.51u 0)
 
 .save xcol.inp xcol.inn col valid code0 code1 code2 code3 code4 code5 code6 code7 over

@@ -1,0 +1,259 @@
+Front end
+=========
+
+The front end is the 3T pixel, the bias block and the ramp generator. All
+three are xschem schematics in ``xschem/`` and are netlisted by
+``make netlists``. Every bias comes from the bench's 0.5 uA into ``ibias``,
+and none of the three blocks is a feedback amplifier or self-biased, so they
+need no stability or start-up run.
+
+Pixel
+-----
+
+The pixel (``pixel3t``) has a hard reset through a PMOS, an NMOS source
+follower and an NMOS select switch, all g5v0d10v5 devices on ``vdd33``. The
+photodiode is not part of the cell. The benches place a
+sky130_fd_pr__diode_pw2nd_05v5 with ``area=42 perim=26`` on ``pd``, which
+gives about 30 fF on ``pd`` at typical with the follower's gate and the reset
+drain included.
+
+======  ===============  =====  =====  ======================================
+Device  Type             W um   L um   Connections
+======  ===============  =====  =====  ======================================
+M1      pfet_g5v0d10v5   0.42   0.5    reset, pd to vdd33, gate row_rst_n
+M2      nfet_g5v0d10v5   1      1      follower, gate pd, source sf
+M3      nfet_g5v0d10v5   4      0.5    select, sf to col, gate row_sel
+======  ===============  =====  =====  ======================================
+
+The PMOS reset takes ``pd`` all the way to ``vdd33``, so the follower's gate
+and the select's gate sit at the same level in the dark. We size the follower
+long and the select wide to keep the select in triode there. A first cut with
+a 1/0.5 follower and a 2/0.5 select left the select working as a second
+follower (dark level 2.10 V, gain 0.39 at typical). With 1/1 and 4/0.5 the
+select drops about 2 mV and the gain is 0.82.
+
+Bias
+----
+
+The bias block (``bias``) mirrors ``ibias`` through long g5v0d10v5 NMOS units
+(W 2 um, L 6 um). Each output is built from whole units so that the ratios
+stay put over the corners.
+
+============  ============================  ======================================
+Output        Devices                       Function
+============  ============================  ======================================
+ibias         M1 to M4, four units          diode of the mirror
+icol          M5 to M8, four units          column load, 0.5 uA
+vpb           M9 to M12, four units, R1,    vdd minus I R1, the comparator's
+              C1                            n-well bias
+iramp         M13 to M17, five units in     about 21 nA into the ramp
+              series, L 6.5 um              generator's PMOS diode
+floor         M18 to M22 in series, M23,    floor device on the column line
+              M24, M25, M26
+============  ============================  ======================================
+
+Notes on the choices:
+
+- The mirror first used one W 8 um diode against W 2 um outputs. The ratio
+  then moved by about 9 % over the corners, because the kit's g5v0d10v5
+  threshold shift depends on the width. With equal units it moves by 3 %.
+- ``vpb`` is the drop of 0.5 uA across R1 (res_high_po, W 0.35 um, L 600 um),
+  about 0.30 V at typical. The drop follows R1's length at 0.49 mV/um, so the
+  range of 0.25 to 0.4 V is L 500 to 810 um. It moves with the resistor
+  corner (about 14 %) and little with temperature. C1 (cap_mim_m3_1, 0.5 pF)
+  from ``vpb`` to ``vdd`` is there to keep the comparator's switching edges
+  off ``vpb``.
+- The ramp current is set by the series stack. A stack of five 6 um units
+  gave 5.55 nA at the ramp. We lengthened the stack's units to 6.5 um, which
+  gives 5.15 nA and 2.00 mV a step at typical.
+- The floor device M26 (W 0.42 um, L 1 um) is a follower from ``vdd33`` whose
+  gate comes from the replica M25 (W 1 um, L 0.5 um). M25 carries about
+  22 nA from the PMOS mirror M23 and M24 and has its source on ``vdd``, so
+  the floor sits a fixed gate-source difference below ``vdd``. The floor
+  then holds between 0.70 and 0.73 V over the three corners. A floor at
+  0.8 V would draw about 2 % of ``icol`` at 1.0 V at the fast corner, so we
+  keep it near 0.72 V, where it draws under 0.4 %.
+- The replica's 22 nA flows into ``vdd``. The comparator's budget on that
+  rail is about 8 uA, so the rail as a whole still sources current.
+
+Ramp generator
+--------------
+
+The ramp generator (``ramp_gen``) mirrors the current that ``iramp`` draws
+from four diode-connected pfet_01v8 units (M1 to M4, W 2 um, L 4 um) into one
+output unit M5, so it delivers a quarter of it. The cascode M6 (W 1 um, L 4 um)
+has its gate on ``vss``. M7 (nfet_01v8, W 0.42 um, L 0.5 um) resets the ramp
+to 0 V while ``ramp_rst`` is high, and C1 is a 1 pF cap_mim_m3_1 (W and L
+22.2 um).
+
+Note that a cascode biased from two stacked diodes does not fit. A long
+pfet_01v8 needs a source-gate voltage of 0.86 to 0.93 V at these currents, so
+two of them leave the NMOS sink of the bias block with no headroom at 1.62 V.
+With the gate of M6 on ``vss`` the cascode node sits between 0.98 and 1.05 V
+over the corners, which keeps M5 and M6 in saturation over the whole ramp
+(0.675 V at its highest, at the fast corner).
+
+With the clamp open the ramp node carries C1, the series pair of the 1 pF
+coupling capacitor and the comparator input, and the switch junctions,
+1.03 pF in all.
+
+Levels at the ports
+-------------------
+
+=========================================  ========  ========  ========
+Quantity                                   tt        slow      fast
+=========================================  ========  ========  ========
+Column dark level (V)                      1.919     1.726     2.127
+Column at full scale (V)                   1.407     1.214     1.615
+Floor with pd pulled low (V)               0.715     0.696     0.727
+Floor current at 1.0 V (nA)                0.68      0.23      1.90
+Follower gain at dark                      0.820     0.813     0.824
+Photodiode charge for full scale (fC)      18.7      21.6      15.5
+Ramp current (nA)                          5.15      5.01      5.33
+Step size, LSB (mV)                        2.00      1.73      2.35
+Ramp after 288 steps (V)                   0.575     0.497     0.675
+Ramp-side comparator input at the end (V)  0.857     0.781     0.954
+vdd - vpb (mV)                             298       323       270
+iramp node (V)                             0.94      0.69      1.22
+=========================================  ========  ========  ========
+
+Full scale is 512 mV below the dark level. The comparator input on the ramp
+side starts from the clamp level of 0.3 V. ``icol`` sinks 0.5 uA. The
+``iramp`` output sinks about 21 nA, within 1 % of its full value once its node
+is above 0.27 V, and the ramp generator's diode holds that node at 0.69 V or
+more. The step size follows the MIM capacitance, so full scale in codes
+changes with the corner. The photodiode's capacitance changes with the corner
+too (30, 34 and 25 fF).
+
+Benches
+-------
+
+Each bench is a plain deck that prints ``name = number``, and each one prints
+a failing value when a measure or the run itself fails.
+
+- ``benches/ramp.sp`` runs the bias block and the ramp generator for 288
+  steps after a reset, with the ramp loaded through a 1 pF coupling
+  capacitor into a 31 fF node that only an open clamp switch ties to 0.3 V. The
+  switch lines come from kit buffers. The step size ``lsb_mv`` is the rise
+  from one step after the release to the end of the ramp, divided by 287.
+  The first step is left out because the reset switch's charge injection
+  settles in it. ``bow_lsb`` is the largest distance from the straight line
+  through those two points.
+- ``benches/pixel.sp`` resets the pixel, takes the dark level, fires a
+  flash of 18.6 fC with the row deselected, selects the row, and then
+  overexposes the pixel with a 60 fC flash. A second bias block with its
+  floor output held at 1.0 V gives the floor device's current there. The
+  small-signal gain comes from an ac analysis at the reset level.
+- ``benches/noise.sp`` estimates the input-referred noise of both samples
+  (see below).
+
+Figures at the three corners:
+
+==================  ========  ========  ========
+Figure              tt        slow      fast
+==================  ========  ========  ========
+lsb_mv              1.999     1.727     2.349
+bow_lsb             0.011     0.009     0.016
+col_dark_v          1.919     1.726     2.127
+sf_gain             0.820     0.813     0.824
+col_fs_v            1.407     1.214     1.615
+col_floor_v         0.715     0.696     0.727
+floor_share_pct     0.14      0.05      0.38
+input_noise_mv      1.16      3.43      0.84
+==================  ========  ========  ========
+
+The noise row applies at typical only. The slow and fast figures come from
+the same deck, and the slow one matters for the comparator (see below).
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis, so ``input_noise_mv`` is an estimate,
+and the deck says so. It is the root sum of squares of five parts, referred
+to the column line.
+
+================  =======  ===================================================
+Part              tt, mV   How it is found
+================  =======  ===================================================
+pixel_reset_mv    0.43     kT/C on pd, twice for delta-reset sampling, times
+                           the follower's gain. C comes from an ac analysis.
+column_mv         0.20     .noise at the column line, weighted by
+                           2(1 - cos 2 pi f dt) for two samples 128 us apart
+comparator_mv     1.00     .noise of an input half, input-referred, for two
+                           halves and two samples, up to 50 MHz
+ramp_reset_mv     0.09     kT/C on the ramp node, once for each ramp
+ramp_current_mv   0.35     .noise of the output current, integrated on the
+                           ramp node over a 32-step and a 288-step ramp
+================  =======  ===================================================
+
+Notes on the method:
+
+- The reset switch is held on in the column analysis so that ``pd`` sits at
+  its reset level. Its contribution is taken out of the column sum, since
+  the reset part already covers it.
+- The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. We saw it
+  on the select switch when it carries no current. In the deck the select
+  carries 0.5 uA, and its own contribution is still replaced by 4kT times
+  its on-resistance, shaped like the follower's response. The deck fails if
+  the select's noise turns negative.
+- The .noise integral of the reset at ``pd`` read 0.40 mV against 0.43 mV
+  from kT/C, so both reset parts use kT/C.
+- The comparator part is a stand-in until the comparator schematic exists.
+  Eight nand2_1 units take the input on A with the clock high on B, and four
+  nand2_1 feedback units drive the same node with their input held at the
+  metastable level, so the loop is open. The input stage is taken to
+  integrate for 10 ns (bandwidth 50 MHz), and the worse of 0.3 V and 0.8 V
+  common mode is kept. At 0.3 V common mode at the slow corner the input
+  gates are deep in weak inversion and this part rises to 3.4 mV.
+- Left out: noise folded by the clocked comparator and by the sampling of
+  the column, the comparator's regeneration and kickback, and the clamp's
+  kT/C, which is sampled once a row and cancels between the two samples.
+
+Runs
+----
+
+``make netlists`` builds the three netlists. The noise bench is in
+``signoff/column.toml`` and was run with::
+
+   signoff sim signoff/column.toml noise --corner tt
+
+and likewise at slow and fast. The ramp and pixel benches are not yet in that
+configuration. Their figures above were made with ``signoff sim`` at tt,
+slow and fast on a copy of it that lists only these three cells and the
+ramp, pixel and noise benches. Each run takes 3 to 12 s.
+
+The ramp and pixel benches were also run once outside signoff, with the kit's
+continuous models included directly, at these crossings:
+
+========================================  ========  =======  ===========  ===========
+Process, R and C, temp, vdd/vdd18/vdd33   lsb_mv    bow_lsb  col_dark_v   col_floor_v
+========================================  ========  =======  ===========  ===========
+ss, high, 70 C, 0.95/1.62/3.14            1.83      0.010    1.783        0.653
+ff, low, 70 C, 0.95/1.62/3.14             2.33      0.018    1.860        0.635
+ff, low, 0 C, 1.05/1.98/3.46              2.22      0.012    2.068        0.766
+ss, low, 0 C, 0.95/1.62/3.14              2.21      0.012    1.726        0.696
+ff, high, 70 C, 1.05/1.98/3.46            1.84      0.013    2.127        0.729
+sf, nominal, 0 C, 0.95/1.62/3.14          1.93      0.012    1.843        0.678
+fs, nominal, 70 C, 0.95/1.62/3.14         2.07      0.011    1.743        0.649
+sf, nominal, 70 C, 1.05/1.98/3.46         2.06      0.019    2.168        0.732
+fs, nominal, 0 C, 1.05/1.98/3.46          1.97      0.010    1.951        0.784
+========================================  ========  =======  ===========  ===========
+
+At the slow corner a ramp lengthened to 360 steps reaches 0.62 V with a bow
+of 0.015 LSB, which covers the 0.6 V that the ramp needs at 1.62 V.
+
+The floor drew at most 2.2 nA at 1.0 V (0.45 % of ``icol``) in these runs,
+and ``vdd - vpb`` spanned 242 to 360 mV. The noise bench was not run at the
+crossings, and no mismatch run was made on these blocks.
+
+Limits for the other blocks
+---------------------------
+
+- The kit's pw2nd diode model stops ngspice (timestep too small) once the
+  photodiode is forward biased by 0.1 V. An overexposure flash must leave
+  ``pd`` above that, which the pixel bench does with 60 fC.
+- The highest dark level (2.17 V, sf at 70 C and high supply) less the lowest
+  floor in the same run (0.73 V) is 1.44 V. With a coupling gain of 0.97 and
+  the clamp at 0.3 V, the coupled input then reaches about 1.70 V.
+- The ramp-side comparator input reaches 0.95 V at the end of the signal
+  ramp at the fast corner, because the step there is 2.35 mV.

@@ -1,0 +1,494 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 -760 0 0 {name=p1 lab=ibias}
+C {iopin.sym} -320 -730 0 0 {name=p2 lab=icol}
+C {iopin.sym} -320 -700 0 0 {name=p3 lab=iramp}
+C {iopin.sym} -320 -670 0 0 {name=p4 lab=vpb}
+C {iopin.sym} -320 -640 0 0 {name=p5 lab=floor}
+C {iopin.sym} -320 -610 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -320 -580 0 0 {name=p7 lab=vdd33}
+C {iopin.sym} -320 -550 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -700 0 0 {name=M1
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -730 0 1 {name=l1 lab=ibias}
+C {lab_pin.sym} -20 -700 0 0 {name=l2 lab=ibias}
+C {lab_pin.sym} 20 -670 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 -700 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 -700 0 0 {name=M2
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 160 -730 0 1 {name=l5 lab=ibias}
+C {lab_pin.sym} 120 -700 0 0 {name=l6 lab=ibias}
+C {lab_pin.sym} 160 -670 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 160 -700 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 -700 0 0 {name=M3
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 300 -730 0 1 {name=l9 lab=ibias}
+C {lab_pin.sym} 260 -700 0 0 {name=l10 lab=ibias}
+C {lab_pin.sym} 300 -670 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 300 -700 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 -700 0 0 {name=M4
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 440 -730 0 1 {name=l13 lab=ibias}
+C {lab_pin.sym} 400 -700 0 0 {name=l14 lab=ibias}
+C {lab_pin.sym} 440 -670 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 440 -700 0 1 {name=l16 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -700 0 0 {name=M5
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 640 -730 0 1 {name=l17 lab=icol}
+C {lab_pin.sym} 600 -700 0 0 {name=l18 lab=ibias}
+C {lab_pin.sym} 640 -670 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 640 -700 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 -700 0 0 {name=M6
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 780 -730 0 1 {name=l21 lab=icol}
+C {lab_pin.sym} 740 -700 0 0 {name=l22 lab=ibias}
+C {lab_pin.sym} 780 -670 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 780 -700 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -700 0 0 {name=M7
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -730 0 1 {name=l25 lab=icol}
+C {lab_pin.sym} 880 -700 0 0 {name=l26 lab=ibias}
+C {lab_pin.sym} 920 -670 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 920 -700 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 -700 0 0 {name=M8
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 -730 0 1 {name=l29 lab=icol}
+C {lab_pin.sym} 1020 -700 0 0 {name=l30 lab=ibias}
+C {lab_pin.sym} 1060 -670 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1060 -700 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -700 0 0 {name=M9
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 -730 0 1 {name=l33 lab=vpb}
+C {lab_pin.sym} 1220 -700 0 0 {name=l34 lab=ibias}
+C {lab_pin.sym} 1260 -670 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1260 -700 0 1 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1380 -700 0 0 {name=M10
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 -730 0 1 {name=l37 lab=vpb}
+C {lab_pin.sym} 1360 -700 0 0 {name=l38 lab=ibias}
+C {lab_pin.sym} 1400 -670 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1400 -700 0 1 {name=l40 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1520 -700 0 0 {name=M11
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1540 -730 0 1 {name=l41 lab=vpb}
+C {lab_pin.sym} 1500 -700 0 0 {name=l42 lab=ibias}
+C {lab_pin.sym} 1540 -670 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1540 -700 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 -700 0 0 {name=M12
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 -730 0 1 {name=l45 lab=vpb}
+C {lab_pin.sym} 1640 -700 0 0 {name=l46 lab=ibias}
+C {lab_pin.sym} 1680 -670 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1680 -700 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1860 -700 0 0 {name=R1
+W=0.35
+L=600
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1860 -730 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 1860 -670 0 1 {name=l50 lab=vpb}
+C {lab_pin.sym} 1840 -700 0 0 {name=l51 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -700 0 0 {name=C1 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -730 0 1 {name=l52 lab=vpb}
+C {lab_pin.sym} 2000 -670 0 1 {name=l53 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -500 0 0 {name=M13
+W=2
+L=6.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -530 0 1 {name=l54 lab=iramp}
+C {lab_pin.sym} -20 -500 0 0 {name=l55 lab=ibias}
+C {lab_pin.sym} 20 -470 0 1 {name=l56 lab=ramp1}
+C {lab_pin.sym} 20 -500 0 1 {name=l57 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 -500 0 0 {name=M14
+W=2
+L=6.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 160 -530 0 1 {name=l58 lab=ramp1}
+C {lab_pin.sym} 120 -500 0 0 {name=l59 lab=ibias}
+C {lab_pin.sym} 160 -470 0 1 {name=l60 lab=ramp2}
+C {lab_pin.sym} 160 -500 0 1 {name=l61 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 -500 0 0 {name=M15
+W=2
+L=6.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 300 -530 0 1 {name=l62 lab=ramp2}
+C {lab_pin.sym} 260 -500 0 0 {name=l63 lab=ibias}
+C {lab_pin.sym} 300 -470 0 1 {name=l64 lab=ramp3}
+C {lab_pin.sym} 300 -500 0 1 {name=l65 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 -500 0 0 {name=M16
+W=2
+L=6.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 440 -530 0 1 {name=l66 lab=ramp3}
+C {lab_pin.sym} 400 -500 0 0 {name=l67 lab=ibias}
+C {lab_pin.sym} 440 -470 0 1 {name=l68 lab=ramp4}
+C {lab_pin.sym} 440 -500 0 1 {name=l69 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -500 0 0 {name=M17
+W=2
+L=6.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -530 0 1 {name=l70 lab=ramp4}
+C {lab_pin.sym} 540 -500 0 0 {name=l71 lab=ibias}
+C {lab_pin.sym} 580 -470 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 580 -500 0 1 {name=l73 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -300 0 0 {name=M18
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -330 0 1 {name=l74 lab=floor_mirror}
+C {lab_pin.sym} -20 -300 0 0 {name=l75 lab=ibias}
+C {lab_pin.sym} 20 -270 0 1 {name=l76 lab=floor1}
+C {lab_pin.sym} 20 -300 0 1 {name=l77 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 -300 0 0 {name=M19
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 160 -330 0 1 {name=l78 lab=floor1}
+C {lab_pin.sym} 120 -300 0 0 {name=l79 lab=ibias}
+C {lab_pin.sym} 160 -270 0 1 {name=l80 lab=floor2}
+C {lab_pin.sym} 160 -300 0 1 {name=l81 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 -300 0 0 {name=M20
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 300 -330 0 1 {name=l82 lab=floor2}
+C {lab_pin.sym} 260 -300 0 0 {name=l83 lab=ibias}
+C {lab_pin.sym} 300 -270 0 1 {name=l84 lab=floor3}
+C {lab_pin.sym} 300 -300 0 1 {name=l85 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 -300 0 0 {name=M21
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 440 -330 0 1 {name=l86 lab=floor3}
+C {lab_pin.sym} 400 -300 0 0 {name=l87 lab=ibias}
+C {lab_pin.sym} 440 -270 0 1 {name=l88 lab=floor4}
+C {lab_pin.sym} 440 -300 0 1 {name=l89 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -300 0 0 {name=M22
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -330 0 1 {name=l90 lab=floor4}
+C {lab_pin.sym} 540 -300 0 0 {name=l91 lab=ibias}
+C {lab_pin.sym} 580 -270 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 580 -300 0 1 {name=l93 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 820 -300 0 0 {name=M23
+W=1
+L=4
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 840 -330 0 1 {name=l94 lab=vdd33}
+C {lab_pin.sym} 800 -300 0 0 {name=l95 lab=floor_mirror}
+C {lab_pin.sym} 840 -270 0 1 {name=l96 lab=floor_mirror}
+C {lab_pin.sym} 840 -300 0 1 {name=l97 lab=vdd33}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -300 0 0 {name=M24
+W=1
+L=4
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 980 -330 0 1 {name=l98 lab=vdd33}
+C {lab_pin.sym} 940 -300 0 0 {name=l99 lab=floor_mirror}
+C {lab_pin.sym} 980 -270 0 1 {name=l100 lab=floor_gate}
+C {lab_pin.sym} 980 -300 0 1 {name=l101 lab=vdd33}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -300 0 0 {name=M25
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -330 0 1 {name=l102 lab=floor_gate}
+C {lab_pin.sym} 1080 -300 0 0 {name=l103 lab=floor_gate}
+C {lab_pin.sym} 1120 -270 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 1120 -300 0 1 {name=l105 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -300 0 0 {name=M26
+W=0.42
+L=1
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 -330 0 1 {name=l106 lab=vdd33}
+C {lab_pin.sym} 1220 -300 0 0 {name=l107 lab=floor_gate}
+C {lab_pin.sym} 1260 -270 0 1 {name=l108 lab=floor}
+C {lab_pin.sym} 1260 -300 0 1 {name=l109 lab=vss}
