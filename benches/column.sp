@@ -28,10 +28,10 @@ run
 
 * power over whole conversions
 let supply = -(v(vdd)*i(vvdd) + v(vdd18)*i(vvdd18) + v(vdd33)*i(vvdd33))
-meas tran p1 avg supply from=10.4u to=158.4u
-meas tran p2 avg supply from=166.4u to=314.4u
-meas tran p3 avg supply from=322.4u to=470.4u
-let power_uw = (p1 + p2 + p3) / 3 * 1e6
+meas tran row1_power_w avg supply from=10.4u to=158.4u
+meas tran row2_power_w avg supply from=166.4u to=314.4u
+meas tran row3_power_w avg supply from=322.4u to=470.4u
+let power_uw = (row1_power_w + row2_power_w + row3_power_w) / 3 * 1e6
 echo "power_uw = $&power_uw"
 
 * table for the measurement, on a 20 ns grid

@@ -14,17 +14,17 @@ xramp iramp ramp ramp_reset vdd18 vss ramp_gen
 xcoupling col ramp inp inn vrst clamp vss coupling
 
 * SWITCH AND CLOCK DRIVERS
-xclampdrv clamp_in clamp vss vss vdd18 vdd18 sky130_fd_sc_hd__buf_2
-xrampdrv ramp_rst_in ramp_reset vss vss vdd18 vdd18 sky130_fd_sc_hd__buf_2
-xendrv cmp_en_in enable vss vss vdd18 vdd18 sky130_fd_sc_hd__buf_2
-xclkdrv clk clock vss vss vdd18 vdd18 sky130_fd_sc_hd__buf_2
+xclampdrv clamp_in vss vss vdd18 vdd18 clamp sky130_fd_sc_hd__buf_2
+xrampdrv ramp_rst_in vss vss vdd18 vdd18 ramp_reset sky130_fd_sc_hd__buf_2
+xendrv cmp_en_in vss vss vdd18 vdd18 enable sky130_fd_sc_hd__buf_2
+xclkdrv clk vss vss vdd18 vdd18 clock sky130_fd_sc_hd__buf_2
 
 * COMPARATOR AND LEVEL SHIFTER
 xcomparator inp inn clock enable q qb vpb vdd vss comparator
 xshifter q qb shifted shiftedb vdd18 vss level_shifter
 
 * the decision reads 1 when the ramp is above the column side
-xoutinv shifted decision vss vss vdd18 vdd18 sky130_fd_sc_hd__inv_1
+xoutinv shifted vss vss vdd18 vdd18 decision sky130_fd_sc_hd__inv_1
 
 * ESTIMATED WIRE LOADS
 cw_col col vss 5f
