@@ -1,0 +1,62 @@
+# naha-column
+
+naha-column is a single-slope column converter on SKY130 for the image sensor
+of a capsule or wearable medical camera. It takes a 3T pixel to an 8-bit code
+with digital correlated double sampling (CDS). Its comparator is clocked and
+built from sky130_fd_sc_hd two-input NAND cells on a 1.0 V rail, with
+current-mode positive feedback onto the input gates' output nodes, so it keeps
+working with the input common mode anywhere from 0 V to its supply. The main
+figure is conversion error at every corner.
+
+```
+ photodiode + flash (bench)             ibias 0.5 uA, vrst 0.3 V, clk 2.5 MHz (bench)
+        |                                        |
+   pixel3t ---col---> coupling ---inp---> comparator ---q,qb---> level_shifter ---> inv ---> controller
+   (vdd33)    |       (2 x 1 pF  ---inn--->  (NAND2 core,         (1.0 V to 1.8 V)          (SystemVerilog,
+              |        MIM, clamp)    ^       vdd, n-well on vpb)                            d_cosim)
+   bias ------+ icol, floor           |                                                        |
+   (vdd33) ---- iramp ---> ramp_gen --+ ramp     clamp, ramp_rst, cmp_en <--- kit buffers <----+
+           ---- vpb ---> comparator n-well       row_sel, row_rst_n <--- row driver (bench) <--+
+```
+
+One row takes 370 steps of 400 ns. The signal level is converted first by a
+32-step reset ramp, the pixel is reset, and the reset level is converted by a
+288-step signal ramp. The code is the signal count minus the reset count,
+clipped to 0 to 255. The LSB is 2 mV at the column line and full scale is
+512 mV.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up on a fresh machine with the tools below:
+
+```
+make conversion     # builds the netlists and the controller, runs three conversions at typical, prints the codes
+make test           # builds everything, runs pytest and `signoff run` on every configuration, prints signoff/pending
+```
+
+`.ci/run` installs the Python packages of requirements.txt and calls
+`make test`.
+
+The project needs these tools on the PATH: ngspice 45 with XSPICE and
+d_cosim, xschem, Verilator, Icarus Verilog, Python 3.11 with numpy, scipy and
+pytest, and `signoff`, the project's sign-off command. `signoff run` ends with
+a verdict line, and only `SIGNOFF PASS` on its last line is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+The SKY130 kit is read from `$PDK_ROOT/sky130A`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics: pixel3t, bias, ramp_gen, coupling, comparator, level_shifter |
+| spice/ | column.spice, the column above the leaves |
+| rtl/ | controller and its d_cosim wrapper |
+| benches/ | ngspice decks |
+| naha_column/ | Python measurements (product code) |
+| tests/ | pytest cases, Icarus testbench, inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configuration, the locked limits copy, the pending list |
+| doc/ | design notes, design review, design failures |
