@@ -64,3 +64,6 @@ C {lab_pin.sym} 140 -90 0 1 {name=l9 lab=sf}
 C {lab_pin.sym} 100 -60 0 0 {name=l10 lab=row_sel}
 C {lab_pin.sym} 140 -30 0 1 {name=l11 lab=col}
 C {lab_pin.sym} 140 -60 0 1 {name=l12 lab=vss}
+T {hard reset: pd to the full vdd33 keeps the follower in headroom at 3.14 V} 200 -340 0 0 0.2 0.2 {}
+T {follower 1/1: long, so the select stays in triode at the dark level (gain 0.82)} 200 -200 0 0 0.2 0.2 {}
+T {select 4/0.5: wide, drops about 2 mV; a 2/0.5 select turned into a second follower} 200 -80 0 0 0.2 0.2 {}

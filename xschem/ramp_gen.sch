@@ -138,3 +138,8 @@ C {lab_pin.sym} 800 -120 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -120 0 0 {name=C1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 940 -150 0 1 {name=l29 lab=ramp}
 C {lab_pin.sym} 940 -90 0 1 {name=l30 lab=vss}
+T {diode: four 2/4 units, equal to the output unit so the ratio holds over corners} 0 -480 0 0 0.2 0.2 {}
+T {output unit: a quarter of the 21 nA from iramp, 5.15 nA into 1.03 pF gives 2 mV a step} 620 -480 0 0 0.2 0.2 {}
+T {cascode gate on vss: two stacked diodes leave the bias sink no headroom at 1.62 V} 700 -280 0 0 0.2 0.2 {}
+T {reset 0.42/0.5: small charge injection, settles within the first step} 760 -40 0 0 0.2 0.2 {}
+T {1 pF, equal to the column line} 940 -40 0 0 0.2 0.2 {}
