@@ -43,9 +43,9 @@ Benches
   full scale, and every bench checks that its run reached the end.
 - A truncated pixel run still printed plausible numbers. The benches now
   print a failing value when the run ends early.
-- The column's kit buffers and inverter were first wired in the
-  sky130_fd_sc_hd pin order of the xschem symbol rather than the SPICE
-  subcircuit's (A VGND VNB VPB VPWR X). The outputs sat at 0.49 V and the
+- The column's kit buffers and inverter were wired with the output as the
+  second pin, where the kit's subcircuits read A VGND VNB VPB VPWR X. The
+  outputs sat at 0.49 V and the
   column drew 117 mW. Fixed in column.spice.
 
 Noise
