@@ -8,7 +8,7 @@ vvss vss 0 0
 
 * BIAS CURRENT AND RESET LEVEL
 ibias vdd33 ibias 0.5u
-vvrst vrst_source 0 0.3
+vvrst vrst_source 0 0.5
 rvrst vrst_source vrst 1k
 cvrst vrst 0 10p
 

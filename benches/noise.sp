@@ -33,7 +33,7 @@ iprobe vss ramp dc 0 ac 0
 xcouple ramp inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xinput inn vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xclamp inn vss vrst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-vvrst vrst 0 0.3
+vvrst vrst 0 0.5
 
 * RAMP CURRENT
 * A second bias and ramp generator, with the ramp held at mid-ramp so that .noise sees the
@@ -47,26 +47,33 @@ vhold rampheld 0 0.3 ac 1
 hsense rampcurrent 0 vhold 1
 
 * COMPARATOR INPUT HALF
-* Eight nand2_1 units take the input on A with the clock high on B. Four feedback units
-* drive the same node x. Their input fb is set to the metastable level found by a sweep,
-* so the feedback loop is open for the small-signal analysis.
-vcm cm 0 0.3 ac 1
+* Four nand2_1 units take the input on A with the clock high on B, as in the comparator.
+* 24 feedback units drive the same node x. Their input fb is set to the metastable level
+* found by a sweep, so the feedback loop is open for the small-signal analysis.
+vcm cm 0 0.5 ac 1
 vck ck 0 {vdd}
 vfb fb 0 0.5
-xin1 cm ck vss vss vdd vdd x sky130_fd_sc_hd__nand2_1
-xin2 cm ck vss vss vdd vdd x sky130_fd_sc_hd__nand2_1
-xin3 cm ck vss vss vdd vdd x sky130_fd_sc_hd__nand2_1
-xin4 cm ck vss vss vdd vdd x sky130_fd_sc_hd__nand2_1
-xin5 cm ck vss vss vdd vdd x sky130_fd_sc_hd__nand2_1
-xin6 cm ck vss vss vdd vdd x sky130_fd_sc_hd__nand2_1
-xin7 cm ck vss vss vdd vdd x sky130_fd_sc_hd__nand2_1
-xin8 cm ck vss vss vdd vdd x sky130_fd_sc_hd__nand2_1
-xfb1 fb ck vss vss vdd vdd x sky130_fd_sc_hd__nand2_1
-xfb2 fb ck vss vss vdd vdd x sky130_fd_sc_hd__nand2_1
-xfb3 fb ck vss vss vdd vdd x sky130_fd_sc_hd__nand2_1
-xfb4 fb ck vss vss vdd vdd x sky130_fd_sc_hd__nand2_1
-xlatch x vdd vss vss vdd vdd latchout sky130_fd_sc_hd__nand2_1
-cwirex x vss 2f
+xin1 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xin2 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xin3 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xin4 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xin5 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xin6 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xfb1 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xfb2 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xfb3 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xfb4 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xfb5 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xfb6 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xfb7 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xfb8 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xfb9 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xfb10 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xfb11 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xfb12 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xbuffer vdd x vss vss vpb vdd buffered sky130_fd_sc_hd__nand2_1
+xsame x x vss vss vpb vdd same sky130_fd_sc_hd__nand2_1
+cwirex x vss 20f
 
 .control
 let kelvin = $temp + 273.15
@@ -146,7 +153,7 @@ set ramp_current_value = "$&ramp_current_variance"
 * ends of the crossing range is kept.
 set comparator_value = "0"
 set comparator_failed = "0"
-foreach level 0.3 0.8
+foreach level 0.5 1.0
   alter vcm dc = $level
   dc vfb 0 1.05 1m
   let offset = v(x) - v(fb)

@@ -9,7 +9,7 @@ iflash pd vss pwl(0 0 4u 0 4.01u 12n 9u 12n 9.01u 0)
 vstart start_source 0 pwl(0 0 10.1u 0 10.11u 1 10.5u 1 10.51u 0)
 
 .save xcol.inp xcol.inn col valid code0 code1 code2 code3 code4 code5 code6 code7 over
-.tran 20n 1160u
+.tran 20n 1160u 0 2n
 
 .control
 run

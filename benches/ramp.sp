@@ -22,7 +22,7 @@ xramp iramp ramp ramp_rst vdd18 vss ramp_gen
 xcouple ramp inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xinput inn vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xclamp inn clamp vrst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-vvrst vrst_source 0 0.3
+vvrst vrst_source 0 0.5
 rvrst vrst_source vrst 1k
 cvrst vrst 0 10p
 

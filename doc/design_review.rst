@@ -142,3 +142,105 @@ severity, what the design does about it, and the test or run that covers it.
        the same edge as row_sel falls.
      - Controller testbench idle levels. The overload bench watches both
        inputs through a conversion and a 1 ms idle.
+
+Comparator changes
+------------------
+
+The comparator moved away from the plan while it was designed: four input
+units on pin A with the clock on pin B, six times as many feedback units, the
+latch behind two inverting stages, and the n-well bias held near 0.3 V. A
+fresh reviewer, given only the specification and the plan with a description
+of these changes, ran ten short ngspice runs of the comparator behind stand-in
+coupling, clamp and level-shifter devices (tt and ss, 0.20 V to 0.95 V common
+mode) and reasoned through the rest. The design then changed again: six input
+and twelve feedback units, and vrst raised from 0.3 V to 0.5 V. A second fresh
+reviewer took the vrst change alone (cases V1 to V5 below), with operating
+points of single devices and a plain follower, under a minute of CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - At typical and 0.30 V common mode, -20, -6 and -2 mV gave q = 1 and
+       the opposite signs q = 0. At slow, 0.20 V and 0.25 V were inverted for
+       every input up to 40 mV. The wrong split is set about 2 ns after ck
+       rises, before the input gates' current can act. With vrst = 0.3 V the
+       reset conversion sits in this band, so the reset count reads 0.
+     - serious
+     - Open. The inversion band at typical lies below about 0.45 V for six
+       input units. vrst is raised to 0.5 V so that typical conversions run
+       from 0.47 V up, where the comparator decides correctly. Slow is not
+       mended, see C2.
+     - The resolution bench fails a decision of the wrong sign. The column
+       bench at typical.
+   * - C2
+     - At slow, 0.25 V to 0.30 V, no decision splits within 200 ns and the
+       latch keeps its last state.
+     - serious
+     - Open, recorded with the attempts in the design failures note.
+     - resolution at cm_frac 0.25 and 0.5 at slow, listed pending.
+   * - C3
+     - Four input units and 24 feedback units raise the input pair's and the
+       feedback's share of the offset, and at 0.2 V the search has no valid
+       crossing.
+     - moderate
+     - Six input and twelve feedback units. The offset row stays open.
+     - offset_change, listed pending.
+   * - C4
+     - An 80-step offset sweep costs 3 to 6 CPU minutes a sample, 150 to 300
+       minutes for 50 samples.
+     - moderate
+     - The sweep is now 24 steps of 2 mV a common mode, about 50 s a sample
+       at typical.
+     - CI's measured wall time.
+   * - C5
+     - q and qb are both high for up to 36 ns while x and y fall together at
+       slow, so the level shifter sees both inputs high.
+     - minor
+     - None. The final state settles long before the sampling edge.
+     - The resolution measurement times the moment both outputs are correct.
+   * - V1
+     - At slow the comparator decides correctly only between about 0.45 V and
+       its 0.95 V rail, a window narrower than the 576 mV that the signal ramp
+       sweeps, so no vrst serves slow. The resolution row (0 V to the supply)
+       and the offset row (0.2 V) fail whatever vrst is.
+     - serious
+     - Open. vrst = 0.5 V serves typical and fast only. The comparator's low
+       common mode needs mending, see the design failures note.
+     - resolution, resolution_low_cm, offset_change and function at slow,
+       listed pending.
+   * - V2
+     - From a plain follower, the column's reset level at fast is about
+       2.08 V, so an overexposed pixel held at the 0.8 V floor takes inp to
+       about 0.5 + 2.08 - 0.8 = 1.78 V, close to the 1.8 V rating.
+     - serious
+     - The overload rows judge inp and inn at every corner with the
+       project's pixel and floor.
+     - overload and overload_ramp_side at fast.
+   * - V3
+     - Top codes at slow cross above the 0.95 V rail, where the input
+       pull-down outruns a feedback pull-up by 15 to 22 times, and no row
+       covers 0.95 V to 1.05 V.
+     - serious
+     - Open with the rest of slow.
+     - function and code_error at slow, listed pending.
+   * - V4
+     - The reset ramp starts 18 mV above the 0.45 V limit measured at
+       typical. A shift of the limit with temperature puts the reset crossing
+       in the region of low gain.
+     - moderate
+     - Open. The limit has not been mapped at the corners.
+     - function and code_error at fast, and reset_count in the column bench.
+   * - V5
+     - With the column-side input near 1.0 V through a whole signal ramp,
+       each input unit draws about 19 uA while it evaluates, so the 8 uW
+       comparator budget needs evaluation to end within about 21 ns.
+     - moderate
+     - The done detector ends evaluation once decided.
+     - The power row, over the column bench's 90 % flash.

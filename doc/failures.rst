@@ -73,3 +73,78 @@ Controller
   so ramp_rst was low and 2.5 nA flowed into the open reset switch at the
   operating point. The deck sets .ic v(ramp)=0, and the column benches keep
   rst_n low over the first clock edges.
+
+Comparator
+----------
+
+- The done detector was first fed by the set-reset latch straight from x and
+  y. The latch gate whose output rises couples back into its own input, so
+  each decision leaned towards the last one by more than 20 mV at 0.5 V common
+  mode (typical). The latch now sits behind two inverting stages on each side.
+- With the input on B, the bottom of the NAND2 stack, the node between the two
+  devices kept the last decision through the reset at low common mode. At
+  0.25 V the comparator gave the previous answer for inputs 20 mV the other
+  way (typical). The input is now on A and the clock at the bottom, where the
+  node is discharged in every evaluation.
+- With eight input and eight feedback units, x and y both fell to 0.06 V at
+  1.0 V common mode and never split (typical), because the input NMOS outran
+  the hvt feedback PMOS. Twelve feedback units still failed and sixteen passed
+  at typical. At slow, 1.0 V needed six times as many feedback units as input
+  units (48 against 8, or 24 against 4), and eight against 48 made a 5 us
+  bench run take more than 7 minutes.
+- Four input and 24 feedback units put the comparator's share of the noise
+  estimate at 3.05 mV and the total at 3.11 mV against 2.4 mV (typical). Six
+  input and twelve feedback units give 1.66 mV and 1.76 mV, and still decide
+  at 1.0 V common mode at typical, so the design uses them. At slow 1.0 V
+  they fail, with the rest of slow below.
+- At low common mode the comparator decides the wrong way round. At typical
+  and 0.3 V, 32 mV of the right sign gave the wrong answer in every reset
+  ramp of the column, and the reset count read 0. The split is set within
+  about 2 ns of ck rising, while the feedback gates pull x and y down
+  together, before the input gates' current can act. We take the cause to be
+  the input NMOS's gate capacitance to x, which grows with the input near
+  threshold and slows the node of the higher input. vrst is now 0.5 V, so
+  that conversions at typical run from 0.47 V up, where decisions are right
+  (six input units: wrong below about 0.45 V).
+- With a 20 ns ceiling on the time step, ngspice stepped across the
+  comparator's regeneration and the column's decisions came out at random,
+  31 LSB wrong. A 5 ns ceiling still gave wrong decisions, 2 ns gave the
+  expected reset count of 16. The column and overload decks set 2 ns.
+
+Resolution at slow, still missed
+--------------------------------
+
+At slow (ss, 0.95 V, 0 C) the comparator does not decide within the 200 ns
+half period between about 0.2 V and 0.6 V common mode, or decides the wrong
+way round. The rail is below the sum of the NMOS threshold and the hvt PMOS
+threshold, so at the switching point of x and y every device is below
+threshold. The attempts, each a run of the resolution bench with four or
+eight input units:
+
+1. More feedback against the input (12, 16, 24, 48 feedback units against
+   8 input units, and 16 and 24 against 4). This mends 1.0 V from a ratio of
+   six, but 0.25 V and 0.5 V still fail with every ratio.
+2. More forward bias of the n-well. A fixed vpb of vdd - 0.5 V mends 0.25 V
+   (34.5 ns) but not 0.5 V, and the wells then draw 49 uA, at vdd - 0.7 V
+   12 mA. A longer bias resistor (920 um) moved vpb by only 5 mV, because the
+   wells' own current holds it. Reverted.
+3. Clock and input on the other pins of the NAND2 stacks (clock at the top or
+   bottom of the input gates and of the feedback gates, all four
+   combinations). At typical, 0.30 V and 0.35 V failed in every
+   combination, by the last decision being held or by an inverted one, so
+   slow was not run.
+4. Forward bias of the NMOS bodies, tried once with the p-well as a separate
+   node: 0.45 V of bias at 0.5 V common mode decided in 88 ns (0.3 V of bias:
+   161 ns), with 4.4 uA into the well. This needs an isolated p-well (deep
+   n-well) in the layout and its own bias, and is not in the design.
+
+The resolution row at slow stays open with the best figures of the
+comparator note.
+
+Offset, still missed
+--------------------
+
+The offset row is held at slow, 0.2 V and 0.8 V common mode. At 0.2 V the
+comparator decides the wrong way round at slow (see the comparator
+entries), so the sweep has no valid crossing. No attempt has changed that
+apart from those listed for resolution, which share the cause.

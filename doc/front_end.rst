@@ -118,7 +118,8 @@ iramp node (V)                             0.94      0.69      1.22
 =========================================  ========  ========  ========
 
 Full scale is 512 mV below the dark level. The comparator input on the ramp
-side starts from the clamp level of 0.3 V. ``icol`` sinks 0.5 uA. The
+side starts from the clamp level, which was 0.3 V in these runs and is now
+0.5 V, so the ramp-side row above reads 0.2 V higher today. ``icol`` sinks 0.5 uA. The
 ``iramp`` output sinks about 21 nA, within 1 % of its full value once its node
 is above 0.27 V, and the ramp generator's diode holds that node at 0.69 V or
 more. The step size follows the MIM capacitance, so full scale in codes
@@ -133,7 +134,7 @@ a failing value when a measure or the run itself fails.
 
 - ``benches/ramp.sp`` runs the bias block and the ramp generator for 288
   steps after a reset, with the ramp loaded through a 1 pF coupling
-  capacitor into a 31 fF node that only an open clamp switch ties to 0.3 V. The
+  capacitor into a 31 fF node that only an open clamp switch ties to vrst. The
   switch lines come from kit buffers. The step size ``lsb_mv`` is the rise
   from one step after the release to the end of the ramp, divided by 287.
   The first step is left out because the reset switch's charge injection
@@ -198,13 +199,14 @@ Notes on the method:
   the select's noise turns negative.
 - The .noise integral of the reset at ``pd`` read 0.40 mV against 0.43 mV
   from kT/C, so both reset parts use kT/C.
-- The comparator part is a stand-in until the comparator schematic exists.
-  Eight nand2_1 units take the input on A with the clock high on B, and four
-  nand2_1 feedback units drive the same node with their input held at the
+- The comparator part copies the comparator's input half: six nand2_1
+  units take the input on A with the clock high on B, and twelve nand2_1
+  feedback units drive the same node with their input held at the
   metastable level, so the loop is open. The input stage is taken to
-  integrate for 10 ns (bandwidth 50 MHz), and the worse of 0.3 V and 0.8 V
-  common mode is kept. At 0.3 V common mode at the slow corner the input
-  gates are deep in weak inversion and this part rises to 3.4 mV.
+  integrate for 10 ns (bandwidth 50 MHz), and the worse of 0.5 V and 1.0 V
+  common mode is kept, the span of the conversions with vrst at 0.5 V. With
+  the earlier stand-in of eight input and four feedback units at 0.3 V and
+  0.8 V this part was 3.4 mV at slow.
 - Left out: noise folded by the clocked comparator and by the sampling of
   the column, the comparator's regeneration and kickback, and the clamp's
   kT/C, which is sampled once a row and cancels between the two samples.
@@ -254,6 +256,9 @@ Limits for the other blocks
   ``pd`` above that, which the pixel bench does with 60 fC.
 - The highest dark level (2.17 V, sf at 70 C and high supply) less the lowest
   floor in the same run (0.73 V) is 1.44 V. With a coupling gain of 0.97 and
-  the clamp at 0.3 V, the coupled input then reaches about 1.70 V.
-- The ramp-side comparator input reaches 0.95 V at the end of the signal
-  ramp at the fast corner, because the step there is 2.35 mV.
+  the clamp at 0.3 V, the coupled input then reaches about 1.70 V. With the
+  clamp now at 0.5 V it reaches about 1.90 V, above the 1.8 V rating. The
+  overload rows judge this at the three sign-off corners only.
+- The ramp-side comparator input reached 0.95 V at the end of the signal
+  ramp at the fast corner with the clamp at 0.3 V, because the step there is
+  2.35 mV. With the clamp at 0.5 V it reaches about 1.15 V.

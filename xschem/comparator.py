@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Types out xschem/comparator.sch, the NAND2 comparator, from the unit counts below.
+
+    python3 xschem/comparator.py > xschem/comparator.sch
+"""
+
+import argparse
+import sys
+
+# UNIT COUNTS
+INPUT_UNITS = 6
+FEEDBACK_UNITS = 12
+
+# ESTIMATED WIRE AND DRAIN LOADS
+# The kit's cell netlists carry no junction areas, so each drain on a node is
+# counted here at 0.6 fF, on top of the wire.
+DRAIN_FF = 0.6
+WIRE_FF = {"x": 3.0, "y": 3.0, "ck": 8.0, "q": 1.5, "qb": 1.5}
+
+CELL_POWER = "VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__"
+
+PINS = [
+    ("ipin", "inp"), ("ipin", "inn"), ("ipin", "clock"), ("ipin", "enable"),
+    ("opin", "q"), ("opin", "qb"),
+    ("iopin", "vpb"), ("iopin", "vdd"), ("iopin", "vss"),
+]
+
+
+def nand_cells(input_units, feedback_units, input_clock="B", feedback_clock="A"):
+    """(group, name, size, A, B, Y) for every cell, in drawing order."""
+    cells = []
+
+    def pins(clock_pin, signal):
+        return ("ck", signal) if clock_pin == "A" else (signal, "ck")
+
+    # input gates: the input on A, the top of the stack, and the clock at the bottom
+    # With the input at the bottom, the node between the two devices keeps the last
+    # decision through the reset at low common mode and the comparator follows it.
+    for index in range(input_units):
+        cells.append(("input gates I1", f"I1_{index}", 1, *pins(input_clock, "inp"), "x"))
+    for index in range(input_units):
+        cells.append(("input gates I2", f"I2_{index}", 1, *pins(input_clock, "inn"), "y"))
+
+    # feedback gates onto the same nodes
+    for index in range(feedback_units):
+        cells.append(("feedback gates I3", f"I3_{index}", 1, *pins(feedback_clock, "y"), "x"))
+    for index in range(feedback_units):
+        cells.append(("feedback gates I4", f"I4_{index}", 1, *pins(feedback_clock, "x"), "y"))
+
+    # output latch behind two inverting stages
+    # The latch gate whose output rises couples back into its input. Fed straight from
+    # x and y, that kick favours the previous decision by more than 20 mV.
+    cells.append(("latch buffers", "B1", 1, "vdd", "x", "xb"))
+    cells.append(("latch buffers", "B2", 1, "vdd", "y", "yb"))
+    cells.append(("latch buffers", "B3", 1, "vdd", "xb", "xset"))
+    cells.append(("latch buffers", "B4", 1, "vdd", "yb", "yset"))
+    cells.append(("output latch", "I5", 1, "xset", "qb", "q"))
+    cells.append(("output latch", "I6", 1, "yset", "q", "qb"))
+
+    # done detector: x and y differ
+    # The first gate is split in two with its inputs swapped, so that x and y
+    # carry equal loads.
+    cells.append(("done detector", "D1a", 1, "x", "y", "same"))
+    cells.append(("done detector", "D1b", 1, "y", "x", "same"))
+    cells.append(("done detector", "D2", 1, "x", "same", "xhighb"))
+    cells.append(("done detector", "D3", 1, "y", "same", "yhighb"))
+    cells.append(("done detector", "D4", 1, "xhighb", "yhighb", "differ"))
+    cells.append(("done detector", "D5", 1, "differ", "differ", "setb"))
+
+    # stop latch, cleared while the bench clock is high
+    cells.append(("stop latch", "S1", 1, "setb", "run", "stop"))
+    cells.append(("stop latch", "S2", 1, "clockb", "stop", "run"))
+
+    # clock gate: ck = enable and not clock and run
+    cells.append(("clock gate", "G1", 1, "clock", "clock", "clockb"))
+    cells.append(("clock gate", "G2", 1, "clockb", "enable", "gated"))
+    cells.append(("clock gate", "G3", 1, "gated", "gated", "evaluate"))
+    cells.append(("clock gate", "G4", 1, "evaluate", "run", "ckb"))
+    cells.append(("clock gate", "G5", 4, "ckb", "ckb", "ck"))
+    return cells
+
+
+def drains(cells, node):
+    return sum(size for _, _, size, _, _, out in cells if out == node)
+
+
+def schematic(input_units, feedback_units, input_clock="B", feedback_clock="A"):
+    cells = nand_cells(input_units, feedback_units, input_clock, feedback_clock)
+    lines = ["v {xschem version=3.4.4 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    labels = 0
+
+    def label(x, y, net, right):
+        nonlocal labels
+        labels += 1
+        flip = 1 if right else 0
+        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{labels} lab={net}}}")
+
+    lines.append(
+        f"T {{{input_units} input and {feedback_units} feedback units a side, "
+        f"typed out by comparator.py}} 0 -500 0 0 0.3 0.3 {{}}"
+    )
+    for index, (kind, net) in enumerate(PINS):
+        lines.append(f"C {{{kind}.sym}} {60 + 100 * index} -420 0 0 {{name=p{index + 1} lab={net}}}")
+
+    # one column of cells a group
+    groups = []
+    for cell in cells:
+        if not groups or groups[-1][0] != cell[0]:
+            groups.append((cell[0], []))
+        groups[-1][1].append(cell)
+
+    for column, (group, members) in enumerate(groups):
+        x = 100 + 260 * column
+        lines.append(f"T {{{group}}} {x - 60} -330 0 0 0.25 0.25 {{}}")
+        for row, (_, name, size, a, b, y_net) in enumerate(members):
+            y = -260 + 80 * row
+            lines.append(
+                f"C {{sky130_stdcells/nand2_{size}.sym}} {x} {y} 0 0 {{name=x{name.lower()} {CELL_POWER}}}"
+            )
+            label(x - 60, y - 20, a, False)
+            label(x - 60, y + 20, b, False)
+            label(x + 60, y, y_net, True)
+
+    # wire and drain loads
+    x = 100 + 260 * len(groups)
+    lines.append(f"T {{estimated wire and drain loads}} {x - 60} -330 0 0 0.25 0.25 {{}}")
+    for row, (net, wire) in enumerate(WIRE_FF.items()):
+        value = wire + DRAIN_FF * drains(cells, net)
+        y = -260 + 100 * row
+        lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=C{row + 1} m=1 value={value:.3g}f}}")
+        label(x, y - 30, net, False)
+        label(x, y + 30, "vss", False)
+
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--input-units", type=int, default=INPUT_UNITS)
+    parser.add_argument("--feedback-units", type=int, default=FEEDBACK_UNITS)
+    parser.add_argument("--input-clock", choices="AB", default="B")
+    parser.add_argument("--feedback-clock", choices="AB", default="A")
+    args = parser.parse_args()
+    sys.stdout.write(schematic(args.input_units, args.feedback_units, args.input_clock, args.feedback_clock))
+
+
+if __name__ == "__main__":
+    main()

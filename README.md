@@ -9,7 +9,7 @@ working with the input common mode anywhere from 0 V to its supply. The main
 figure is conversion error at every corner.
 
 ```
- photodiode + flash (bench)             ibias 0.5 uA, vrst 0.3 V, clk 2.5 MHz (bench)
+ photodiode + flash (bench)             ibias 0.5 uA, vrst 0.5 V, clk 2.5 MHz (bench)
         |                                        |
    pixel3t ---col---> coupling ---inp---> comparator ---q,qb---> level_shifter ---> inv ---> controller
    (vdd33)    |       (2 x 1 pF  ---inn--->  (NAND2 core,         (1.0 V to 1.8 V)          (SystemVerilog,
@@ -28,6 +28,17 @@ clipped to 0 to 255. The LSB is 2 mV at the column line and full scale is
 ## Results
 
 RESULTS_TABLE
+
+Known faults, each listed in signoff/pending with its figure:
+
+- The comparator decides the wrong way round at low common mode, below
+  about 0.45 V at typical, and at slow it does not decide at all between
+  about 0.2 V and 0.6 V or at 1.0 V. The reset level vrst is 0.5 V so that
+  conversions at typical and fast run where the comparator works. Slow does
+  not convert.
+- The Python model, the controller's self-checking bench and flow, and the
+  layouts of the comparator, level shifter and coupling network are not
+  built yet.
 
 ## Use
 
