@@ -21,6 +21,8 @@ vstart start_source 0 pwl(0 0 {tstart1} 0 {tstart1+10n} 1 {tstart1+400n} 1 {tsta
 
 .save clk col decision xcol.ramp xcol.inp xcol.inn clamp_in cmp_en_in valid over
 + code0 code1 code2 code3 code4 code5 code6 code7 vdd vdd18 vdd33 i(vvdd) i(vvdd18) i(vvdd33)
+* The 2 ns ceiling on the time step keeps ngspice from stepping across the comparator's
+* regeneration, which gave decisions at random with a 20 ns or 5 ns ceiling.
 .tran 20n 474u 0 2n
 
 .control

@@ -93,9 +93,10 @@ Resolution against common mode
 
 Resolution is the time from the evaluating clock edge at the comparator's
 clock pin to both outputs being correct, at 2 mV overdrive through the
-coupling network, loaded by the level shifter, worse of both signs. Figures
-from ``signoff sim signoff/column.toml resolution`` on the schematic, one run
-each (no mismatch):
+coupling network, loaded by the level shifter, worse of both signs. The
+grid points come from CI's ``signoff run signoff/column.toml``, the others
+from ``signoff sim signoff/column.toml resolution --at cm_frac=...``, all on
+the schematic with nominal devices:
 
 =========  =========  =========  =========
 cm         tt (ns)    slow (ns)  fast (ns)
@@ -107,7 +108,7 @@ cm         tt (ns)    slow (ns)  fast (ns)
 0.45 vdd   60.2
 0.5 vdd    59.3       miss       5.9
 0.6 vdd    32.2
-0.75 vdd              36.9       3.0
+0.75 vdd   7.8        36.9       3.0
 1.0 vdd    36.4       miss       3.3
 =========  =========  =========  =========
 

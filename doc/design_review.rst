@@ -47,9 +47,10 @@ severity, what the design does about it, and the test or run that covers it.
        below threshold, and the offset change sigma is estimated at 16 to
        18 mV against 12 mV.
      - serious
-     - Forward body bias of the comparator n-well (vpb), eight separate input
-       units, the fewest feedback units, offset against common mode
-       characterised at slow on the schematic.
+     - Forward body bias of the comparator n-well (vpb), separate input
+       units (six, see the comparator changes below), offset against common
+       mode characterised at slow on the schematic. Still open: at 0.2 V and
+       slow the comparator decides the wrong way round.
      - offset_change (50 samples at slow), and the slow common-mode sweep in
        the comparator note.
    * - R5
@@ -58,7 +59,8 @@ severity, what the design does about it, and the test or run that covers it.
        against 160 ns.
      - serious
      - vpb forward bias, small loads on x and y, feedback units set by the
-       common-mode sweep, conversions placed at vrst = 0.3 V.
+       common-mode sweep. Still open: at slow no decision is made between
+       about 0.1 V and 0.6 V, and vrst is now 0.5 V (case V1).
      - resolution at cm_frac 0.25 at every corner.
    * - R6
      - At 0.95 V common mode the input NMOS are about fifteen times stronger a
@@ -220,9 +222,9 @@ points of single devices and a plain follower, under a minute of CPU.
        2.08 V, so an overexposed pixel held at the 0.8 V floor takes inp to
        about 0.5 + 2.08 - 0.8 = 1.78 V, close to the 1.8 V rating.
      - serious
-     - The overload rows judge inp and inn at every corner with the
-       project's pixel and floor.
-     - overload and overload_ramp_side at fast.
+     - Open. The overload bench gives 1.88 V at fast (1.69 V at tt), so the
+       case held. The floor or vrst must change.
+     - overload at fast, listed pending.
    * - V3
      - Top codes at slow cross above the 0.95 V rail, where the input
        pull-down outruns a feedback pull-up by 15 to 22 times, and no row

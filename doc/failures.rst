@@ -106,10 +106,15 @@ Comparator
   threshold and slows the node of the higher input. vrst is now 0.5 V, so
   that conversions at typical run from 0.47 V up, where decisions are right
   (six input units: wrong below about 0.45 V).
+- Raising vrst to 0.5 V lifts every coupled input by 0.2 V. With an
+  overexposed pixel at fast the column-side input now reaches 1.88 V, over
+  the 1.8 V rating, where it was about 1.68 V. Not mended yet, and listed.
 - With a 20 ns ceiling on the time step, ngspice stepped across the
   comparator's regeneration and the column's decisions came out at random,
   31 LSB wrong. A 5 ns ceiling still gave wrong decisions, 2 ns gave the
-  expected reset count of 16. The column and overload decks set 2 ns.
+  expected reset count of 16. The column deck sets 2 ns. The overload deck
+  with 2 ns did not finish in 20 minutes, so it keeps 20 ns, and its figures
+  are voltage extremes and a code whose signal ramp has large overdrive.
 
 Resolution at slow, still missed
 --------------------------------

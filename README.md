@@ -27,7 +27,34 @@ clipped to 0 to 255. The LSB is 2 mV at the column line and full scale is
 
 ## Results
 
-RESULTS_TABLE
+All figures come from CI's `signoff run signoff/column.toml` (the run that
+`.ci/run` makes), on the schematic with estimated wire loads. No block is
+drawn yet, so nothing here is extracted, and the model is not built.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_typical, three conversions | 1 | 1 (codes 37, 135, 232) | tt | met |
+| function, every corner | 1 | 1, 0, 1 | tt, slow, fast | missed at slow |
+| code_error_typical | at most 1.5 LSB | 4.0 LSB | tt | missed |
+| code_error, every corner | at most 3 LSB | 4.0, 29.5, 14.9 LSB | tt, slow, fast | missed |
+| lsb_mv, column bench | reported | 2.03, 1.76, 2.38 mV | tt, slow, fast | |
+| resolution, 0 V to vdd | at most 160 ns | 59.3 ns worst | tt | met |
+| resolution, 0 V to vdd | at most 160 ns | 20.3 and 36.9 ns at 0 and 0.75 vdd, none at 0.25, 0.5 and 1.0 vdd | slow | missed |
+| resolution, 0 V to vdd | at most 160 ns | 5.9 ns worst | fast | met |
+| resolution_0v9 (stretch) | at most 160 ns | none at 0.25, 0.5 and 1.0 vdd | slow, 0.9 V | missed |
+| resolution_low_cm (own), 0.30 to 0.40 vdd | at most 160 ns | wrong sign, none, 4.6 ns | tt, slow, fast | missed |
+| offset_change, 50 samples | sigma at most 12 mV | not measured, no valid crossing at 0.2 V | slow | missed |
+| offset_raw (stretch) | reported | not measured | slow | |
+| power | at most 20 uW | 4.83 uW | tt | met |
+| noise, .noise estimate | at most 2.4 mV rms | 1.76 mV rms | tt | met |
+| ramp_bow (own) | at most 0.25 LSB | 0.017 LSB worst | fast | met |
+| floor_share (own) | at most 1 % | 0.38 % worst | fast | met |
+| overload (own), inp highest | at most 1.8 V | 1.69, 1.52, 1.88 V | tt, slow, fast | missed at fast |
+| overload_ramp_side (own), inn highest | at most 1.8 V | 1.14 V worst | fast | met |
+| overload_low (own), lowest input | at least -0.3 V | 0.0 V worst | slow | met |
+| overload_code (own) | 255 | 255, 194, 255 | tt, slow, fast | missed at slow |
+| inl, model_agreement | 1 LSB | model not built | | open |
+| controller_bench, controller_reset, flow | 0 | not built | | open |
 
 Known faults, each listed in signoff/pending with its figure:
 
