@@ -77,7 +77,9 @@ make test           # builds everything, runs pytest and `signoff run` on every 
 ```
 
 `.ci/run` installs the Python packages of requirements.txt and calls
-`make test`.
+`make test`. In a fresh clone with an empty HOME on 8 cores it took 1650 s
+(27.5 minutes) and ended with `SIGNOFF OPEN`: everything that fails stands in
+signoff/pending.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and
 d_cosim, xschem, Verilator, Icarus Verilog, Python 3.11 with numpy, scipy and
