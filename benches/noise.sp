@@ -47,30 +47,19 @@ vhold rampheld 0 0.3 ac 1
 hsense rampcurrent 0 vhold 1
 
 * COMPARATOR INPUT HALF
-* Four nand2_1 units take the input on A with the clock high on B, as in the comparator.
-* 24 feedback units drive the same node x. Their input fb is set to the metastable level
-* found by a sweep, so the feedback loop is open for the small-signal analysis.
+* Six units take the input on A with the clock high on B, as in the comparator, and twelve
+* feedback units drive the same node x. The kit's nand2_4 and nand2_2 are parallel nand2_1
+* units, and .noise has no mismatch, so they stand in for the separate instances. The
+* feedback input fb is set to the metastable level found by a sweep, so the feedback loop
+* is open for the small-signal analysis.
 vcm cm 0 0.5 ac 1
 vck ck 0 {vdd}
 vfb fb 0 0.5
-xin1 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xin2 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xin3 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xin4 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xin5 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xin6 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xfb1 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xfb2 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xfb3 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xfb4 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xfb5 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xfb6 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xfb7 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xfb8 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xfb9 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xfb10 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xfb11 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
-xfb12 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
+xin1 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_4
+xin2 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_2
+xfb1 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_4
+xfb2 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_4
+xfb3 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_4
 xbuffer vdd x vss vss vpb vdd buffered sky130_fd_sc_hd__nand2_1
 xsame x x vss vss vpb vdd same sky130_fd_sc_hd__nand2_1
 cwirex x vss 20f

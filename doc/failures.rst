@@ -77,6 +77,11 @@ Controller
 Comparator
 ----------
 
+Figures in this section and the next two come from ``signoff sim`` runs of
+the resolution, offset, noise, column and overload benches, or from short
+ngspice runs of the same decks with more nodes saved, all on the schematic
+with nominal devices, unless a line says otherwise.
+
 - The done detector was first fed by the set-reset latch straight from x and
   y. The latch gate whose output rises couples back into its own input, so
   each decision leaned towards the last one by more than 20 mV at 0.5 V common
@@ -106,6 +111,9 @@ Comparator
   threshold and slows the node of the higher input. vrst is now 0.5 V, so
   that conversions at typical run from 0.47 V up, where decisions are right
   (six input units: wrong below about 0.45 V).
+- The first offset deck ended 0.4 us after its second sweep, before the
+  evaluation that closes the sweep, and every sample failed with "the table
+  ends inside a sweep". The deck now runs 1.2 us past it.
 - Raising vrst to 0.5 V lifts every coupled input by 0.2 V. With an
   overexposed pixel at fast the column-side input now reaches 1.88 V, over
   the 1.8 V rating, where it was about 1.68 V. Not mended yet, and listed.

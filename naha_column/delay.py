@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .waveform import WaveformError, edges, read_table
+from .waveform import WaveformError, evaluations, read_table
 
 VECTORS = ["clock", "q", "qb", "expect"]
 
@@ -27,23 +27,15 @@ def decisions(table, vdd):
     The decision counts from the moment both outputs are on their correct sides and
     stay there to the end of the window: the set-reset latch passes through q = qb = 1
     while x and y dip together."""
-    time, clock, q, qb, expect = (table[name] for name in ["time", "clock", "q", "qb", "expect"])
-    clock_threshold = 0.5 * (clock.max() + clock.min())
+    time, q, qb, expect = (table[name] for name in ["time", "q", "qb", "expect"])
     threshold = 0.5 * vdd
-    if clock.max() - clock.min() < 0.5 * vdd:
-        raise WaveformError("the clock does not toggle")
-
-    falls = edges(time, clock, clock_threshold, rising=False)
-    rises = edges(time, clock, clock_threshold, rising=True)
     result = []
-    for start in falls:
+    for start, end in evaluations(time, table["clock"]):
         direction = int(np.sign(np.interp(start, time, expect)))
         if direction == 0:
             continue
-        later = rises[rises > start]
-        if len(later) == 0:
+        if end is None:
             raise WaveformError(f"the table ends inside the evaluation at {start * 1e6:.3f} us")
-        end = later[0]
 
         inside = (time >= start) & (time <= end)
         correct = ((q - threshold) * direction > 0) & ((qb - threshold) * direction < 0)

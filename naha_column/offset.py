@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .waveform import WaveformError, edges, read_table
+from .waveform import WaveformError, evaluations, read_table
 
 VECTORS = ["clock", "q", "qb", "inp", "inn", "sweep"]
 
@@ -20,22 +20,15 @@ class Sweep:
 
 
 def windows(table):
-    """(inn - inp at the evaluating edge, decision, sweep marker) for every evaluation.
-    The decision is 1 when q ends the window above qb, that is inp above inn."""
-    time, clock, q, qb = (table[name] for name in ["time", "clock", "q", "qb"])
-    if clock.max() - clock.min() < 0.5:
-        raise WaveformError("the clock does not toggle")
-    threshold = 0.5 * (clock.max() + clock.min())
-    falls = edges(time, clock, threshold, rising=False)
-    rises = edges(time, clock, threshold, rising=True)
-
+    """(inn - inp at the evaluating edge, decision, sweep marker, inp) for every
+    evaluation. The decision is 1 when q ends the window above qb, that is inp above inn."""
+    time, q, qb = (table[name] for name in ["time", "q", "qb"])
     result = []
-    for start in falls:
-        later = rises[rises > start]
-        if len(later) == 0:
+    for start, rise in evaluations(time, table["clock"]):
+        if rise is None:
             break
         # read the latch just before the sampling edge
-        end = later[0] - 2e-9
+        end = rise - 2e-9
         difference = np.interp(start, time, table["inn"]) - np.interp(start, time, table["inp"])
         decision = int(np.interp(end, time, q) > np.interp(end, time, qb))
         marker = np.interp(start, time, table["sweep"])

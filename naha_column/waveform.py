@@ -54,6 +54,21 @@ def edges(time, signal, threshold, rising=True):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
+def evaluations(time, clock):
+    """(falling clock edge, next rising edge or None) for every low half of the clock,
+    where the comparator evaluates. Thresholds sit midway between the clock's levels."""
+    if clock.max() - clock.min() < 0.5:
+        raise WaveformError("the clock does not toggle")
+    threshold = 0.5 * (clock.max() + clock.min())
+    falls = edges(time, clock, threshold, rising=False)
+    rises = edges(time, clock, threshold, rising=True)
+    result = []
+    for start in falls:
+        later = rises[rises > start]
+        result.append((start, later[0] if len(later) else None))
+    return result
+
+
 def value_at(time, signal, at):
     """signal interpolated at the times given; outside the table is an error."""
     at = np.atleast_1d(at)

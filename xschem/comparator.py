@@ -26,26 +26,23 @@ PINS = [
 ]
 
 
-def nand_cells(input_units, feedback_units, input_clock="B", feedback_clock="A"):
+def nand_cells(input_units, feedback_units):
     """(group, name, size, A, B, Y) for every cell, in drawing order."""
     cells = []
-
-    def pins(clock_pin, signal):
-        return ("ck", signal) if clock_pin == "A" else (signal, "ck")
 
     # input gates: the input on A, the top of the stack, and the clock at the bottom
     # With the input at the bottom, the node between the two devices keeps the last
     # decision through the reset at low common mode and the comparator follows it.
     for index in range(input_units):
-        cells.append(("input gates I1", f"I1_{index}", 1, *pins(input_clock, "inp"), "x"))
+        cells.append(("input gates I1", f"I1_{index}", 1, "inp", "ck", "x"))
     for index in range(input_units):
-        cells.append(("input gates I2", f"I2_{index}", 1, *pins(input_clock, "inn"), "y"))
+        cells.append(("input gates I2", f"I2_{index}", 1, "inn", "ck", "y"))
 
     # feedback gates onto the same nodes
     for index in range(feedback_units):
-        cells.append(("feedback gates I3", f"I3_{index}", 1, *pins(feedback_clock, "y"), "x"))
+        cells.append(("feedback gates I3", f"I3_{index}", 1, "ck", "y", "x"))
     for index in range(feedback_units):
-        cells.append(("feedback gates I4", f"I4_{index}", 1, *pins(feedback_clock, "x"), "y"))
+        cells.append(("feedback gates I4", f"I4_{index}", 1, "ck", "x", "y"))
 
     # output latch behind two inverting stages
     # The latch gate whose output rises couples back into its input. Fed straight from
@@ -84,8 +81,8 @@ def drains(cells, node):
     return sum(size for _, _, size, _, _, out in cells if out == node)
 
 
-def schematic(input_units, feedback_units, input_clock="B", feedback_clock="A"):
-    cells = nand_cells(input_units, feedback_units, input_clock, feedback_clock)
+def schematic(input_units, feedback_units):
+    cells = nand_cells(input_units, feedback_units)
     lines = ["v {xschem version=3.4.4 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     labels = 0
 
@@ -138,10 +135,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--input-units", type=int, default=INPUT_UNITS)
     parser.add_argument("--feedback-units", type=int, default=FEEDBACK_UNITS)
-    parser.add_argument("--input-clock", choices="AB", default="B")
-    parser.add_argument("--feedback-clock", choices="AB", default="A")
     args = parser.parse_args()
-    sys.stdout.write(schematic(args.input_units, args.feedback_units, args.input_clock, args.feedback_clock))
+    sys.stdout.write(schematic(args.input_units, args.feedback_units))
 
 
 if __name__ == "__main__":
