@@ -18,7 +18,7 @@ vvss vss 0 0
 * The reset switch is held on to keep pd at its reset level. Its own noise is taken out of
 * the column sum and counted as reset kT/C instead.
 ibias vdd33 ibias 0.5u
-xbias ibias col iramp vpb col vdd vdd33 vss bias
+xbias ibias col iramp vpb vnb col vdd vdd33 vss bias
 carray col vss 1p
 xpixel pd col row_sel row_rst_n vdd33 vss pixel3t
 xdiode vss pd sky130_fd_pr__diode_pw2nd_05v5 area=42 perim=26
@@ -33,13 +33,13 @@ iprobe vss ramp dc 0 ac 0
 xcouple ramp inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xinput inn vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xclamp inn vss vrst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-vvrst vrst 0 0.5
+vvrst vrst 0 0.1
 
 * RAMP CURRENT
 * A second bias and ramp generator, with the ramp held at mid-ramp so that .noise sees the
 * output current. The current-controlled source only reads that current out as a voltage.
 ibiasramp vdd33 ibiasramp 0.5u
-xbiasramp ibiasramp colramp irampsource vpbramp colramp vdd vdd33 vss bias
+xbiasramp ibiasramp colramp irampsource vpbramp vnbramp colramp vdd vdd33 vss bias
 carrayramp colramp vss 1p
 xrampsource irampsource rampheld ramp_rst_off vdd18 vss ramp_gen
 vrampoff ramp_rst_off 0 0
@@ -47,7 +47,7 @@ vhold rampheld 0 0.3 ac 1
 hsense rampcurrent 0 vhold 1
 
 * COMPARATOR INPUT HALF
-* Six units take the input on A with the clock high on B, as in the comparator, and twelve
+* Six units take the input on A with the clock high on B, as in the comparator, and sixteen
 * feedback units drive the same node x. The kit's nand2_4 and nand2_2 are parallel nand2_1
 * units, and .noise has no mismatch, so they stand in for the separate instances. The
 * feedback input fb is set to the metastable level found by a sweep, so the feedback loop
@@ -57,11 +57,12 @@ vck ck 0 {vdd}
 vfb fb 0 0.5
 xin1 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_4
 xin2 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_2
-xfb1 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_4
-xfb2 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_4
-xfb3 ck fb vss vss vpb vdd x sky130_fd_sc_hd__nand2_4
-xbuffer vdd x vss vss vpb vdd buffered sky130_fd_sc_hd__nand2_1
-xsame x x vss vss vpb vdd same sky130_fd_sc_hd__nand2_1
+xfb1 ck fb vss vnb vpb vdd x sky130_fd_sc_hd__nand2_4
+xfb2 ck fb vss vnb vpb vdd x sky130_fd_sc_hd__nand2_4
+xfb3 ck fb vss vnb vpb vdd x sky130_fd_sc_hd__nand2_4
+xfb4 ck fb vss vnb vpb vdd x sky130_fd_sc_hd__nand2_4
+xbuffer vdd x vss vnb vpb vdd buffered sky130_fd_sc_hd__nand2_1
+xsame x x vss vnb vpb vdd same sky130_fd_sc_hd__nand2_1
 cwirex x vss 20f
 
 .control

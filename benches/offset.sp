@@ -18,7 +18,7 @@ vvss vss 0 0
 * BIAS FOR THE N-WELL
 * no row is selected, so the floor device holds the column line of the bias block
 ibias vdd33 ibias 0.5u
-xbias ibias biascol iramp vpb biascol vdd vdd33 vss bias
+xbias ibias biascol iramp vpb vnb biascol vdd vdd33 vss bias
 cbiascol biascol vss 1p
 riramp vdd18 iramp 1meg
 
@@ -55,7 +55,7 @@ vsweep sweep 0 pwl(0 0 {tstart1} 0 {tstart1+0.01u} 1 {tstart1+tsweep} 1 {tstart1
 
 * DEVICE UNDER TEST, LOADED BY THE LEVEL SHIFTER AND ITS INVERTER
 xcoupling col ramp inp inn vrst clamp vss coupling
-xcomparator inp inn clock enable q qb vpb vdd vss comparator
+xcomparator inp inn clock enable q qb vpb vnb vdd vss comparator
 xshifter q qb shifted shiftedb vdd18 vss level_shifter
 xload shifted vss vss vdd18 vdd18 decision sky130_fd_sc_hd__inv_1
 

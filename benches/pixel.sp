@@ -11,7 +11,7 @@ vvss vss 0 0
 
 * BIAS AND COLUMN LINE
 ibias vdd33 ibias 0.5u
-xbias ibias col iramp vpb col vdd vdd33 vss bias
+xbias ibias col iramp vpb vnb col vdd vdd33 vss bias
 carray col vss 1p
 
 * ramp generator as the load of iramp, held in reset
@@ -37,7 +37,7 @@ rrowsel row_sel_source row_sel 2k
 * FLOOR LEAKAGE FIXTURE
 * A second bias block with its floor output held at 1.0 V measures what the floor device draws there.
 ibiastest vdd33 ibiastest 0.5u
-xbiastest ibiastest vdd33 vdd18 vpbtest floortest vdd vdd33 vss bias
+xbiastest ibiastest vdd33 vdd18 vpbtest vnbtest floortest vdd vdd33 vss bias
 vfloortest floortest 0 1.0
 
 .save col pd row_sel row_rst_n i(vfloortest) @iflash[current]

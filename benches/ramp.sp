@@ -13,7 +13,7 @@ vvss vss 0 0
 * BIAS
 * No row is selected, so the floor device holds the column line and carries icol.
 ibias vdd33 ibias 0.5u
-xbias ibias col iramp vpb col vdd vdd33 vss bias
+xbias ibias col iramp vpb vnb col vdd vdd33 vss bias
 carray col vss 1p
 
 * RAMP AND ITS LOAD

@@ -16,7 +16,7 @@ vvss vss 0 0
 * BIAS FOR THE N-WELL
 * no row is selected, so the floor device holds the column line of the bias block
 ibias vdd33 ibias 0.5u
-xbias ibias biascol iramp vpb biascol vdd vdd33 vss bias
+xbias ibias biascol iramp vpb vnb biascol vdd vdd33 vss bias
 cbiascol biascol vss 1p
 riramp vdd18 iramp 1meg
 
@@ -50,7 +50,7 @@ vexpect expect 0 pwl(0 0 3.7u 0 3.71u 1 4.1u 1 4.11u 0 4.5u 0 4.51u -1)
 
 * DEVICE UNDER TEST, LOADED BY THE LEVEL SHIFTER AND ITS INVERTER
 xcoupling col ramp inp inn vrst clamp vss coupling
-xcomparator inp inn clock enable q qb vpb vdd vss comparator
+xcomparator inp inn clock enable q qb vpb vnb vdd vss comparator
 xshifter q qb shifted shiftedb vdd18 vss level_shifter
 xload shifted vss vss vdd18 vdd18 decision sky130_fd_sc_hd__inv_1
 

@@ -5,7 +5,7 @@
 
 * PIXEL AND COLUMN LINE
 xpixel pd col row_sel row_rst_n vdd33 vss pixel3t
-xbias ibias col iramp vpb col vdd vdd33 vss bias
+xbias ibias col iramp vpb vnb col vdd vdd33 vss bias
 
 * RAMP
 xramp iramp ramp ramp_reset vdd18 vss ramp_gen
@@ -20,7 +20,7 @@ xendrv cmp_en_in vss vss vdd18 vdd18 enable sky130_fd_sc_hd__buf_2
 xclkdrv clk vss vss vdd18 vdd18 clock sky130_fd_sc_hd__buf_2
 
 * COMPARATOR AND LEVEL SHIFTER
-xcomparator inp inn clock enable q qb vpb vdd vss comparator
+xcomparator inp inn clock enable q qb vpb vnb vdd vss comparator
 xshifter q qb shifted shiftedb vdd18 vss level_shifter
 
 * the decision reads 1 when the ramp is above the column side

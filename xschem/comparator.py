@@ -9,79 +9,89 @@ import sys
 
 # UNIT COUNTS
 INPUT_UNITS = 6
-FEEDBACK_UNITS = 12
+FEEDBACK_UNITS = 16
+
+# CK_LATE DELAY
+# One NAND2 stage loaded by a MIM capacitor, sized for about 10 ns at typical.
+DELAY_CAP_UM = 8.0
 
 # ESTIMATED WIRE AND DRAIN LOADS
 # The kit's cell netlists carry no junction areas, so each drain on a node is
 # counted here at 0.6 fF, on top of the wire.
 DRAIN_FF = 0.6
-WIRE_FF = {"x": 3.0, "y": 3.0, "ck": 8.0, "q": 1.5, "qb": 1.5}
-
-CELL_POWER = "VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__"
+WIRE_FF = {"x": 3.0, "y": 3.0, "ck": 8.0, "ck_late": 8.0, "q": 1.5, "qb": 1.5}
 
 PINS = [
     ("ipin", "inp"), ("ipin", "inn"), ("ipin", "clock"), ("ipin", "enable"),
     ("opin", "q"), ("opin", "qb"),
-    ("iopin", "vpb"), ("iopin", "vdd"), ("iopin", "vss"),
+    ("iopin", "vpb"), ("iopin", "vnb"), ("iopin", "vdd"), ("iopin", "vss"),
 ]
 
 
 def nand_cells(input_units, feedback_units):
-    """(group, name, size, A, B, Y) for every cell, in drawing order."""
+    """(group, name, size, A, B, Y, p-well) for every cell, in drawing order."""
     cells = []
 
     # input gates: the input on A, the top of the stack, and the clock at the bottom
     # With the input at the bottom, the node between the two devices keeps the last
     # decision through the reset at low common mode and the comparator follows it.
     for index in range(input_units):
-        cells.append(("input gates I1", f"I1_{index}", 1, "inp", "ck", "x"))
+        cells.append(("input gates I1", f"I1_{index}", 1, "inp", "ck", "x", "vss"))
     for index in range(input_units):
-        cells.append(("input gates I2", f"I2_{index}", 1, "inn", "ck", "y"))
+        cells.append(("input gates I2", f"I2_{index}", 1, "inn", "ck", "y", "vss"))
 
-    # feedback gates onto the same nodes
+    # feedback gates onto the same nodes, in the isolated p-well
     for index in range(feedback_units):
-        cells.append(("feedback gates I3", f"I3_{index}", 1, "ck", "y", "x"))
+        cells.append(("feedback gates I3", f"I3_{index}", 1, "ck_late", "y", "x", "vnb"))
     for index in range(feedback_units):
-        cells.append(("feedback gates I4", f"I4_{index}", 1, "ck", "x", "y"))
+        cells.append(("feedback gates I4", f"I4_{index}", 1, "ck_late", "x", "y", "vnb"))
 
     # output latch behind two inverting stages
     # The latch gate whose output rises couples back into its input. Fed straight from
     # x and y, that kick favours the previous decision by more than 20 mV.
-    cells.append(("latch buffers", "B1", 1, "vdd", "x", "xb"))
-    cells.append(("latch buffers", "B2", 1, "vdd", "y", "yb"))
-    cells.append(("latch buffers", "B3", 1, "vdd", "xb", "xset"))
-    cells.append(("latch buffers", "B4", 1, "vdd", "yb", "yset"))
-    cells.append(("output latch", "I5", 1, "xset", "qb", "q"))
-    cells.append(("output latch", "I6", 1, "yset", "q", "qb"))
+    # The first stage sits in the forward-biased p-well, so that its threshold lies
+    # below the weak high that the winning node reaches at cm = vdd.
+    cells.append(("latch buffers", "B1", 1, "vdd", "x", "xb", "vnb"))
+    cells.append(("latch buffers", "B2", 1, "vdd", "y", "yb", "vnb"))
+    cells.append(("latch buffers", "B3", 1, "vdd", "xb", "xset", "vss"))
+    cells.append(("latch buffers", "B4", 1, "vdd", "yb", "yset", "vss"))
+    cells.append(("output latch", "I5", 1, "xset", "qb", "q", "vss"))
+    cells.append(("output latch", "I6", 1, "yset", "q", "qb", "vss"))
 
     # done detector: x and y differ
     # The first gate is split in two with its inputs swapped, so that x and y
-    # carry equal loads.
-    cells.append(("done detector", "D1a", 1, "x", "y", "same"))
-    cells.append(("done detector", "D1b", 1, "y", "x", "same"))
-    cells.append(("done detector", "D2", 1, "x", "same", "xhighb"))
-    cells.append(("done detector", "D3", 1, "y", "same", "yhighb"))
-    cells.append(("done detector", "D4", 1, "xhighb", "yhighb", "differ"))
-    cells.append(("done detector", "D5", 1, "differ", "differ", "setb"))
+    # carry equal loads. The gates that read x and y share the buffers' p-well.
+    cells.append(("done detector", "D1a", 1, "x", "y", "same", "vnb"))
+    cells.append(("done detector", "D1b", 1, "y", "x", "same", "vnb"))
+    cells.append(("done detector", "D2", 1, "x", "same", "xhighb", "vnb"))
+    cells.append(("done detector", "D3", 1, "y", "same", "yhighb", "vnb"))
+    cells.append(("done detector", "D4", 1, "xhighb", "yhighb", "differ", "vss"))
+    cells.append(("done detector", "D5", 1, "differ", "differ", "setb", "vss"))
 
     # stop latch, cleared while the bench clock is high
-    cells.append(("stop latch", "S1", 1, "setb", "run", "stop"))
-    cells.append(("stop latch", "S2", 1, "clockb", "stop", "run"))
+    cells.append(("stop latch", "S1", 1, "setb", "run", "stop", "vss"))
+    cells.append(("stop latch", "S2", 1, "clockb", "stop", "run", "vss"))
 
     # clock gate: ck = enable and not clock and run
-    cells.append(("clock gate", "G1", 1, "clock", "clock", "clockb"))
-    cells.append(("clock gate", "G2", 1, "clockb", "enable", "gated"))
-    cells.append(("clock gate", "G3", 1, "gated", "gated", "evaluate"))
-    cells.append(("clock gate", "G4", 1, "evaluate", "run", "ckb"))
-    cells.append(("clock gate", "G5", 4, "ckb", "ckb", "ck"))
+    cells.append(("clock gate", "G1", 1, "clock", "clock", "clockb", "vss"))
+    cells.append(("clock gate", "G2", 1, "clockb", "enable", "gated", "vss"))
+    cells.append(("clock gate", "G3", 1, "gated", "gated", "evaluate", "vss"))
+    cells.append(("clock gate", "G4", 1, "evaluate", "run", "ckb", "vss"))
+    cells.append(("clock gate", "G5", 4, "ckb", "ckb", "ck", "vss"))
+
+    # late clock: ck_late = ck and ck delayed, so it rises late and falls with ck
+    cells.append(("late clock", "L1", 1, "ck", "ck", "delayb", "vss"))
+    cells.append(("late clock", "L2", 1, "delayb", "delayb", "delayed", "vss"))
+    cells.append(("late clock", "L3", 1, "ck", "delayed", "lateb", "vss"))
+    cells.append(("late clock", "L4", 4, "lateb", "lateb", "ck_late", "vss"))
     return cells
 
 
 def drains(cells, node):
-    return sum(size for _, _, size, _, _, out in cells if out == node)
+    return sum(cell[2] for cell in cells if cell[5] == node)
 
 
-def schematic(input_units, feedback_units):
+def schematic(input_units, feedback_units, delay_cap_um):
     cells = nand_cells(input_units, feedback_units)
     lines = ["v {xschem version=3.4.4 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     labels = 0
@@ -109,17 +119,26 @@ def schematic(input_units, feedback_units):
     for column, (group, members) in enumerate(groups):
         x = 100 + 260 * column
         lines.append(f"T {{{group}}} {x - 60} -330 0 0 0.25 0.25 {{}}")
-        for row, (_, name, size, a, b, y_net) in enumerate(members):
+        for row, (_, name, size, a, b, y_net, pwell) in enumerate(members):
             y = -260 + 80 * row
-            lines.append(
-                f"C {{sky130_stdcells/nand2_{size}.sym}} {x} {y} 0 0 {{name=x{name.lower()} {CELL_POWER}}}"
-            )
+            power = f"VGND=vss VNB={pwell} VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__"
+            lines.append(f"C {{sky130_stdcells/nand2_{size}.sym}} {x} {y} 0 0 {{name=x{name.lower()} {power}}}")
             label(x - 60, y - 20, a, False)
             label(x - 60, y + 20, b, False)
             label(x + 60, y, y_net, True)
 
-    # wire and drain loads
+    # delay capacitor of the late clock
     x = 100 + 260 * len(groups)
+    lines.append(f"T {{late clock delay}} {x - 60} -330 0 0 0.25 0.25 {{}}")
+    lines.append(
+        f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} -260 0 0 "
+        f"{{name=C0 model=cap_mim_m3_1 W={delay_cap_um:g} L={delay_cap_um:g} MF=1 spiceprefix=X}}"
+    )
+    label(x, -290, "delayb", False)
+    label(x, -230, "vss", False)
+
+    # wire and drain loads
+    x += 260
     lines.append(f"T {{estimated wire and drain loads}} {x - 60} -330 0 0 0.25 0.25 {{}}")
     for row, (net, wire) in enumerate(WIRE_FF.items()):
         value = wire + DRAIN_FF * drains(cells, net)
@@ -135,8 +154,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--input-units", type=int, default=INPUT_UNITS)
     parser.add_argument("--feedback-units", type=int, default=FEEDBACK_UNITS)
+    parser.add_argument("--delay-cap-um", type=float, default=DELAY_CAP_UM)
     args = parser.parse_args()
-    sys.stdout.write(schematic(args.input_units, args.feedback_units))
+    sys.stdout.write(schematic(args.input_units, args.feedback_units, args.delay_cap_um))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {6 input and 12 feedback units a side, typed out by comparator.py} 0 -500 0 0 0.3 0.3 {}
+T {6 input and 16 feedback units a side, typed out by comparator.py} 0 -500 0 0 0.3 0.3 {}
 C {ipin.sym} 60 -420 0 0 {name=p1 lab=inp}
 C {ipin.sym} 160 -420 0 0 {name=p2 lab=inn}
 C {ipin.sym} 260 -420 0 0 {name=p3 lab=clock}
@@ -12,8 +12,9 @@ C {ipin.sym} 360 -420 0 0 {name=p4 lab=enable}
 C {opin.sym} 460 -420 0 0 {name=p5 lab=q}
 C {opin.sym} 560 -420 0 0 {name=p6 lab=qb}
 C {iopin.sym} 660 -420 0 0 {name=p7 lab=vpb}
-C {iopin.sym} 760 -420 0 0 {name=p8 lab=vdd}
-C {iopin.sym} 860 -420 0 0 {name=p9 lab=vss}
+C {iopin.sym} 760 -420 0 0 {name=p8 lab=vnb}
+C {iopin.sym} 860 -420 0 0 {name=p9 lab=vdd}
+C {iopin.sym} 960 -420 0 0 {name=p10 lab=vss}
 T {input gates I1} 40 -330 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 100 -260 0 0 {name=xi1_0 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 40 -280 0 0 {name=l1 lab=inp}
@@ -65,197 +66,253 @@ C {lab_pin.sym} 300 120 0 0 {name=l34 lab=inn}
 C {lab_pin.sym} 300 160 0 0 {name=l35 lab=ck}
 C {lab_pin.sym} 420 140 0 1 {name=l36 lab=y}
 T {feedback gates I3} 560 -330 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 620 -260 0 0 {name=xi3_0 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 -280 0 0 {name=l37 lab=ck}
+C {sky130_stdcells/nand2_1.sym} 620 -260 0 0 {name=xi3_0 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 -280 0 0 {name=l37 lab=ck_late}
 C {lab_pin.sym} 560 -240 0 0 {name=l38 lab=y}
 C {lab_pin.sym} 680 -260 0 1 {name=l39 lab=x}
-C {sky130_stdcells/nand2_1.sym} 620 -180 0 0 {name=xi3_1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 -200 0 0 {name=l40 lab=ck}
+C {sky130_stdcells/nand2_1.sym} 620 -180 0 0 {name=xi3_1 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 -200 0 0 {name=l40 lab=ck_late}
 C {lab_pin.sym} 560 -160 0 0 {name=l41 lab=y}
 C {lab_pin.sym} 680 -180 0 1 {name=l42 lab=x}
-C {sky130_stdcells/nand2_1.sym} 620 -100 0 0 {name=xi3_2 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 -120 0 0 {name=l43 lab=ck}
+C {sky130_stdcells/nand2_1.sym} 620 -100 0 0 {name=xi3_2 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 -120 0 0 {name=l43 lab=ck_late}
 C {lab_pin.sym} 560 -80 0 0 {name=l44 lab=y}
 C {lab_pin.sym} 680 -100 0 1 {name=l45 lab=x}
-C {sky130_stdcells/nand2_1.sym} 620 -20 0 0 {name=xi3_3 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 -40 0 0 {name=l46 lab=ck}
+C {sky130_stdcells/nand2_1.sym} 620 -20 0 0 {name=xi3_3 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 -40 0 0 {name=l46 lab=ck_late}
 C {lab_pin.sym} 560 0 0 0 {name=l47 lab=y}
 C {lab_pin.sym} 680 -20 0 1 {name=l48 lab=x}
-C {sky130_stdcells/nand2_1.sym} 620 60 0 0 {name=xi3_4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 40 0 0 {name=l49 lab=ck}
+C {sky130_stdcells/nand2_1.sym} 620 60 0 0 {name=xi3_4 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 40 0 0 {name=l49 lab=ck_late}
 C {lab_pin.sym} 560 80 0 0 {name=l50 lab=y}
 C {lab_pin.sym} 680 60 0 1 {name=l51 lab=x}
-C {sky130_stdcells/nand2_1.sym} 620 140 0 0 {name=xi3_5 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 120 0 0 {name=l52 lab=ck}
+C {sky130_stdcells/nand2_1.sym} 620 140 0 0 {name=xi3_5 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 120 0 0 {name=l52 lab=ck_late}
 C {lab_pin.sym} 560 160 0 0 {name=l53 lab=y}
 C {lab_pin.sym} 680 140 0 1 {name=l54 lab=x}
-C {sky130_stdcells/nand2_1.sym} 620 220 0 0 {name=xi3_6 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 200 0 0 {name=l55 lab=ck}
+C {sky130_stdcells/nand2_1.sym} 620 220 0 0 {name=xi3_6 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 200 0 0 {name=l55 lab=ck_late}
 C {lab_pin.sym} 560 240 0 0 {name=l56 lab=y}
 C {lab_pin.sym} 680 220 0 1 {name=l57 lab=x}
-C {sky130_stdcells/nand2_1.sym} 620 300 0 0 {name=xi3_7 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 280 0 0 {name=l58 lab=ck}
+C {sky130_stdcells/nand2_1.sym} 620 300 0 0 {name=xi3_7 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 280 0 0 {name=l58 lab=ck_late}
 C {lab_pin.sym} 560 320 0 0 {name=l59 lab=y}
 C {lab_pin.sym} 680 300 0 1 {name=l60 lab=x}
-C {sky130_stdcells/nand2_1.sym} 620 380 0 0 {name=xi3_8 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 360 0 0 {name=l61 lab=ck}
+C {sky130_stdcells/nand2_1.sym} 620 380 0 0 {name=xi3_8 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 360 0 0 {name=l61 lab=ck_late}
 C {lab_pin.sym} 560 400 0 0 {name=l62 lab=y}
 C {lab_pin.sym} 680 380 0 1 {name=l63 lab=x}
-C {sky130_stdcells/nand2_1.sym} 620 460 0 0 {name=xi3_9 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 440 0 0 {name=l64 lab=ck}
+C {sky130_stdcells/nand2_1.sym} 620 460 0 0 {name=xi3_9 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 440 0 0 {name=l64 lab=ck_late}
 C {lab_pin.sym} 560 480 0 0 {name=l65 lab=y}
 C {lab_pin.sym} 680 460 0 1 {name=l66 lab=x}
-C {sky130_stdcells/nand2_1.sym} 620 540 0 0 {name=xi3_10 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 520 0 0 {name=l67 lab=ck}
+C {sky130_stdcells/nand2_1.sym} 620 540 0 0 {name=xi3_10 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 520 0 0 {name=l67 lab=ck_late}
 C {lab_pin.sym} 560 560 0 0 {name=l68 lab=y}
 C {lab_pin.sym} 680 540 0 1 {name=l69 lab=x}
-C {sky130_stdcells/nand2_1.sym} 620 620 0 0 {name=xi3_11 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 600 0 0 {name=l70 lab=ck}
+C {sky130_stdcells/nand2_1.sym} 620 620 0 0 {name=xi3_11 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 600 0 0 {name=l70 lab=ck_late}
 C {lab_pin.sym} 560 640 0 0 {name=l71 lab=y}
 C {lab_pin.sym} 680 620 0 1 {name=l72 lab=x}
+C {sky130_stdcells/nand2_1.sym} 620 700 0 0 {name=xi3_12 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 680 0 0 {name=l73 lab=ck_late}
+C {lab_pin.sym} 560 720 0 0 {name=l74 lab=y}
+C {lab_pin.sym} 680 700 0 1 {name=l75 lab=x}
+C {sky130_stdcells/nand2_1.sym} 620 780 0 0 {name=xi3_13 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 760 0 0 {name=l76 lab=ck_late}
+C {lab_pin.sym} 560 800 0 0 {name=l77 lab=y}
+C {lab_pin.sym} 680 780 0 1 {name=l78 lab=x}
+C {sky130_stdcells/nand2_1.sym} 620 860 0 0 {name=xi3_14 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 840 0 0 {name=l79 lab=ck_late}
+C {lab_pin.sym} 560 880 0 0 {name=l80 lab=y}
+C {lab_pin.sym} 680 860 0 1 {name=l81 lab=x}
+C {sky130_stdcells/nand2_1.sym} 620 940 0 0 {name=xi3_15 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 920 0 0 {name=l82 lab=ck_late}
+C {lab_pin.sym} 560 960 0 0 {name=l83 lab=y}
+C {lab_pin.sym} 680 940 0 1 {name=l84 lab=x}
 T {feedback gates I4} 820 -330 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 880 -260 0 0 {name=xi4_0 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 -280 0 0 {name=l73 lab=ck}
-C {lab_pin.sym} 820 -240 0 0 {name=l74 lab=x}
-C {lab_pin.sym} 940 -260 0 1 {name=l75 lab=y}
-C {sky130_stdcells/nand2_1.sym} 880 -180 0 0 {name=xi4_1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 -200 0 0 {name=l76 lab=ck}
-C {lab_pin.sym} 820 -160 0 0 {name=l77 lab=x}
-C {lab_pin.sym} 940 -180 0 1 {name=l78 lab=y}
-C {sky130_stdcells/nand2_1.sym} 880 -100 0 0 {name=xi4_2 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 -120 0 0 {name=l79 lab=ck}
-C {lab_pin.sym} 820 -80 0 0 {name=l80 lab=x}
-C {lab_pin.sym} 940 -100 0 1 {name=l81 lab=y}
-C {sky130_stdcells/nand2_1.sym} 880 -20 0 0 {name=xi4_3 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 -40 0 0 {name=l82 lab=ck}
-C {lab_pin.sym} 820 0 0 0 {name=l83 lab=x}
-C {lab_pin.sym} 940 -20 0 1 {name=l84 lab=y}
-C {sky130_stdcells/nand2_1.sym} 880 60 0 0 {name=xi4_4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 40 0 0 {name=l85 lab=ck}
-C {lab_pin.sym} 820 80 0 0 {name=l86 lab=x}
-C {lab_pin.sym} 940 60 0 1 {name=l87 lab=y}
-C {sky130_stdcells/nand2_1.sym} 880 140 0 0 {name=xi4_5 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 120 0 0 {name=l88 lab=ck}
-C {lab_pin.sym} 820 160 0 0 {name=l89 lab=x}
-C {lab_pin.sym} 940 140 0 1 {name=l90 lab=y}
-C {sky130_stdcells/nand2_1.sym} 880 220 0 0 {name=xi4_6 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 200 0 0 {name=l91 lab=ck}
-C {lab_pin.sym} 820 240 0 0 {name=l92 lab=x}
-C {lab_pin.sym} 940 220 0 1 {name=l93 lab=y}
-C {sky130_stdcells/nand2_1.sym} 880 300 0 0 {name=xi4_7 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 280 0 0 {name=l94 lab=ck}
-C {lab_pin.sym} 820 320 0 0 {name=l95 lab=x}
-C {lab_pin.sym} 940 300 0 1 {name=l96 lab=y}
-C {sky130_stdcells/nand2_1.sym} 880 380 0 0 {name=xi4_8 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 360 0 0 {name=l97 lab=ck}
-C {lab_pin.sym} 820 400 0 0 {name=l98 lab=x}
-C {lab_pin.sym} 940 380 0 1 {name=l99 lab=y}
-C {sky130_stdcells/nand2_1.sym} 880 460 0 0 {name=xi4_9 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 440 0 0 {name=l100 lab=ck}
-C {lab_pin.sym} 820 480 0 0 {name=l101 lab=x}
-C {lab_pin.sym} 940 460 0 1 {name=l102 lab=y}
-C {sky130_stdcells/nand2_1.sym} 880 540 0 0 {name=xi4_10 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 520 0 0 {name=l103 lab=ck}
-C {lab_pin.sym} 820 560 0 0 {name=l104 lab=x}
-C {lab_pin.sym} 940 540 0 1 {name=l105 lab=y}
-C {sky130_stdcells/nand2_1.sym} 880 620 0 0 {name=xi4_11 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 600 0 0 {name=l106 lab=ck}
-C {lab_pin.sym} 820 640 0 0 {name=l107 lab=x}
-C {lab_pin.sym} 940 620 0 1 {name=l108 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 -260 0 0 {name=xi4_0 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 -280 0 0 {name=l85 lab=ck_late}
+C {lab_pin.sym} 820 -240 0 0 {name=l86 lab=x}
+C {lab_pin.sym} 940 -260 0 1 {name=l87 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 -180 0 0 {name=xi4_1 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 -200 0 0 {name=l88 lab=ck_late}
+C {lab_pin.sym} 820 -160 0 0 {name=l89 lab=x}
+C {lab_pin.sym} 940 -180 0 1 {name=l90 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 -100 0 0 {name=xi4_2 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 -120 0 0 {name=l91 lab=ck_late}
+C {lab_pin.sym} 820 -80 0 0 {name=l92 lab=x}
+C {lab_pin.sym} 940 -100 0 1 {name=l93 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 -20 0 0 {name=xi4_3 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 -40 0 0 {name=l94 lab=ck_late}
+C {lab_pin.sym} 820 0 0 0 {name=l95 lab=x}
+C {lab_pin.sym} 940 -20 0 1 {name=l96 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 60 0 0 {name=xi4_4 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 40 0 0 {name=l97 lab=ck_late}
+C {lab_pin.sym} 820 80 0 0 {name=l98 lab=x}
+C {lab_pin.sym} 940 60 0 1 {name=l99 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 140 0 0 {name=xi4_5 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 120 0 0 {name=l100 lab=ck_late}
+C {lab_pin.sym} 820 160 0 0 {name=l101 lab=x}
+C {lab_pin.sym} 940 140 0 1 {name=l102 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 220 0 0 {name=xi4_6 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 200 0 0 {name=l103 lab=ck_late}
+C {lab_pin.sym} 820 240 0 0 {name=l104 lab=x}
+C {lab_pin.sym} 940 220 0 1 {name=l105 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 300 0 0 {name=xi4_7 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 280 0 0 {name=l106 lab=ck_late}
+C {lab_pin.sym} 820 320 0 0 {name=l107 lab=x}
+C {lab_pin.sym} 940 300 0 1 {name=l108 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 380 0 0 {name=xi4_8 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 360 0 0 {name=l109 lab=ck_late}
+C {lab_pin.sym} 820 400 0 0 {name=l110 lab=x}
+C {lab_pin.sym} 940 380 0 1 {name=l111 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 460 0 0 {name=xi4_9 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 440 0 0 {name=l112 lab=ck_late}
+C {lab_pin.sym} 820 480 0 0 {name=l113 lab=x}
+C {lab_pin.sym} 940 460 0 1 {name=l114 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 540 0 0 {name=xi4_10 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 520 0 0 {name=l115 lab=ck_late}
+C {lab_pin.sym} 820 560 0 0 {name=l116 lab=x}
+C {lab_pin.sym} 940 540 0 1 {name=l117 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 620 0 0 {name=xi4_11 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 600 0 0 {name=l118 lab=ck_late}
+C {lab_pin.sym} 820 640 0 0 {name=l119 lab=x}
+C {lab_pin.sym} 940 620 0 1 {name=l120 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 700 0 0 {name=xi4_12 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 680 0 0 {name=l121 lab=ck_late}
+C {lab_pin.sym} 820 720 0 0 {name=l122 lab=x}
+C {lab_pin.sym} 940 700 0 1 {name=l123 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 780 0 0 {name=xi4_13 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 760 0 0 {name=l124 lab=ck_late}
+C {lab_pin.sym} 820 800 0 0 {name=l125 lab=x}
+C {lab_pin.sym} 940 780 0 1 {name=l126 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 860 0 0 {name=xi4_14 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 840 0 0 {name=l127 lab=ck_late}
+C {lab_pin.sym} 820 880 0 0 {name=l128 lab=x}
+C {lab_pin.sym} 940 860 0 1 {name=l129 lab=y}
+C {sky130_stdcells/nand2_1.sym} 880 940 0 0 {name=xi4_15 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 820 920 0 0 {name=l130 lab=ck_late}
+C {lab_pin.sym} 820 960 0 0 {name=l131 lab=x}
+C {lab_pin.sym} 940 940 0 1 {name=l132 lab=y}
 T {latch buffers} 1080 -330 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 1140 -260 0 0 {name=xb1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1080 -280 0 0 {name=l109 lab=vdd}
-C {lab_pin.sym} 1080 -240 0 0 {name=l110 lab=x}
-C {lab_pin.sym} 1200 -260 0 1 {name=l111 lab=xb}
-C {sky130_stdcells/nand2_1.sym} 1140 -180 0 0 {name=xb2 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1080 -200 0 0 {name=l112 lab=vdd}
-C {lab_pin.sym} 1080 -160 0 0 {name=l113 lab=y}
-C {lab_pin.sym} 1200 -180 0 1 {name=l114 lab=yb}
+C {sky130_stdcells/nand2_1.sym} 1140 -260 0 0 {name=xb1 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1080 -280 0 0 {name=l133 lab=vdd}
+C {lab_pin.sym} 1080 -240 0 0 {name=l134 lab=x}
+C {lab_pin.sym} 1200 -260 0 1 {name=l135 lab=xb}
+C {sky130_stdcells/nand2_1.sym} 1140 -180 0 0 {name=xb2 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1080 -200 0 0 {name=l136 lab=vdd}
+C {lab_pin.sym} 1080 -160 0 0 {name=l137 lab=y}
+C {lab_pin.sym} 1200 -180 0 1 {name=l138 lab=yb}
 C {sky130_stdcells/nand2_1.sym} 1140 -100 0 0 {name=xb3 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1080 -120 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 1080 -80 0 0 {name=l116 lab=xb}
-C {lab_pin.sym} 1200 -100 0 1 {name=l117 lab=xset}
+C {lab_pin.sym} 1080 -120 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 1080 -80 0 0 {name=l140 lab=xb}
+C {lab_pin.sym} 1200 -100 0 1 {name=l141 lab=xset}
 C {sky130_stdcells/nand2_1.sym} 1140 -20 0 0 {name=xb4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1080 -40 0 0 {name=l118 lab=vdd}
-C {lab_pin.sym} 1080 0 0 0 {name=l119 lab=yb}
-C {lab_pin.sym} 1200 -20 0 1 {name=l120 lab=yset}
+C {lab_pin.sym} 1080 -40 0 0 {name=l142 lab=vdd}
+C {lab_pin.sym} 1080 0 0 0 {name=l143 lab=yb}
+C {lab_pin.sym} 1200 -20 0 1 {name=l144 lab=yset}
 T {output latch} 1340 -330 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 1400 -260 0 0 {name=xi5 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1340 -280 0 0 {name=l121 lab=xset}
-C {lab_pin.sym} 1340 -240 0 0 {name=l122 lab=qb}
-C {lab_pin.sym} 1460 -260 0 1 {name=l123 lab=q}
+C {lab_pin.sym} 1340 -280 0 0 {name=l145 lab=xset}
+C {lab_pin.sym} 1340 -240 0 0 {name=l146 lab=qb}
+C {lab_pin.sym} 1460 -260 0 1 {name=l147 lab=q}
 C {sky130_stdcells/nand2_1.sym} 1400 -180 0 0 {name=xi6 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1340 -200 0 0 {name=l124 lab=yset}
-C {lab_pin.sym} 1340 -160 0 0 {name=l125 lab=q}
-C {lab_pin.sym} 1460 -180 0 1 {name=l126 lab=qb}
+C {lab_pin.sym} 1340 -200 0 0 {name=l148 lab=yset}
+C {lab_pin.sym} 1340 -160 0 0 {name=l149 lab=q}
+C {lab_pin.sym} 1460 -180 0 1 {name=l150 lab=qb}
 T {done detector} 1600 -330 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 1660 -260 0 0 {name=xd1a VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1600 -280 0 0 {name=l127 lab=x}
-C {lab_pin.sym} 1600 -240 0 0 {name=l128 lab=y}
-C {lab_pin.sym} 1720 -260 0 1 {name=l129 lab=same}
-C {sky130_stdcells/nand2_1.sym} 1660 -180 0 0 {name=xd1b VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1600 -200 0 0 {name=l130 lab=y}
-C {lab_pin.sym} 1600 -160 0 0 {name=l131 lab=x}
-C {lab_pin.sym} 1720 -180 0 1 {name=l132 lab=same}
-C {sky130_stdcells/nand2_1.sym} 1660 -100 0 0 {name=xd2 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1600 -120 0 0 {name=l133 lab=x}
-C {lab_pin.sym} 1600 -80 0 0 {name=l134 lab=same}
-C {lab_pin.sym} 1720 -100 0 1 {name=l135 lab=xhighb}
-C {sky130_stdcells/nand2_1.sym} 1660 -20 0 0 {name=xd3 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1600 -40 0 0 {name=l136 lab=y}
-C {lab_pin.sym} 1600 0 0 0 {name=l137 lab=same}
-C {lab_pin.sym} 1720 -20 0 1 {name=l138 lab=yhighb}
+C {sky130_stdcells/nand2_1.sym} 1660 -260 0 0 {name=xd1a VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1600 -280 0 0 {name=l151 lab=x}
+C {lab_pin.sym} 1600 -240 0 0 {name=l152 lab=y}
+C {lab_pin.sym} 1720 -260 0 1 {name=l153 lab=same}
+C {sky130_stdcells/nand2_1.sym} 1660 -180 0 0 {name=xd1b VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1600 -200 0 0 {name=l154 lab=y}
+C {lab_pin.sym} 1600 -160 0 0 {name=l155 lab=x}
+C {lab_pin.sym} 1720 -180 0 1 {name=l156 lab=same}
+C {sky130_stdcells/nand2_1.sym} 1660 -100 0 0 {name=xd2 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1600 -120 0 0 {name=l157 lab=x}
+C {lab_pin.sym} 1600 -80 0 0 {name=l158 lab=same}
+C {lab_pin.sym} 1720 -100 0 1 {name=l159 lab=xhighb}
+C {sky130_stdcells/nand2_1.sym} 1660 -20 0 0 {name=xd3 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1600 -40 0 0 {name=l160 lab=y}
+C {lab_pin.sym} 1600 0 0 0 {name=l161 lab=same}
+C {lab_pin.sym} 1720 -20 0 1 {name=l162 lab=yhighb}
 C {sky130_stdcells/nand2_1.sym} 1660 60 0 0 {name=xd4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1600 40 0 0 {name=l139 lab=xhighb}
-C {lab_pin.sym} 1600 80 0 0 {name=l140 lab=yhighb}
-C {lab_pin.sym} 1720 60 0 1 {name=l141 lab=differ}
+C {lab_pin.sym} 1600 40 0 0 {name=l163 lab=xhighb}
+C {lab_pin.sym} 1600 80 0 0 {name=l164 lab=yhighb}
+C {lab_pin.sym} 1720 60 0 1 {name=l165 lab=differ}
 C {sky130_stdcells/nand2_1.sym} 1660 140 0 0 {name=xd5 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1600 120 0 0 {name=l142 lab=differ}
-C {lab_pin.sym} 1600 160 0 0 {name=l143 lab=differ}
-C {lab_pin.sym} 1720 140 0 1 {name=l144 lab=setb}
+C {lab_pin.sym} 1600 120 0 0 {name=l166 lab=differ}
+C {lab_pin.sym} 1600 160 0 0 {name=l167 lab=differ}
+C {lab_pin.sym} 1720 140 0 1 {name=l168 lab=setb}
 T {stop latch} 1860 -330 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 1920 -260 0 0 {name=xs1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1860 -280 0 0 {name=l145 lab=setb}
-C {lab_pin.sym} 1860 -240 0 0 {name=l146 lab=run}
-C {lab_pin.sym} 1980 -260 0 1 {name=l147 lab=stop}
+C {lab_pin.sym} 1860 -280 0 0 {name=l169 lab=setb}
+C {lab_pin.sym} 1860 -240 0 0 {name=l170 lab=run}
+C {lab_pin.sym} 1980 -260 0 1 {name=l171 lab=stop}
 C {sky130_stdcells/nand2_1.sym} 1920 -180 0 0 {name=xs2 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1860 -200 0 0 {name=l148 lab=clockb}
-C {lab_pin.sym} 1860 -160 0 0 {name=l149 lab=stop}
-C {lab_pin.sym} 1980 -180 0 1 {name=l150 lab=run}
+C {lab_pin.sym} 1860 -200 0 0 {name=l172 lab=clockb}
+C {lab_pin.sym} 1860 -160 0 0 {name=l173 lab=stop}
+C {lab_pin.sym} 1980 -180 0 1 {name=l174 lab=run}
 T {clock gate} 2120 -330 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 2180 -260 0 0 {name=xg1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2120 -280 0 0 {name=l151 lab=clock}
-C {lab_pin.sym} 2120 -240 0 0 {name=l152 lab=clock}
-C {lab_pin.sym} 2240 -260 0 1 {name=l153 lab=clockb}
+C {lab_pin.sym} 2120 -280 0 0 {name=l175 lab=clock}
+C {lab_pin.sym} 2120 -240 0 0 {name=l176 lab=clock}
+C {lab_pin.sym} 2240 -260 0 1 {name=l177 lab=clockb}
 C {sky130_stdcells/nand2_1.sym} 2180 -180 0 0 {name=xg2 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2120 -200 0 0 {name=l154 lab=clockb}
-C {lab_pin.sym} 2120 -160 0 0 {name=l155 lab=enable}
-C {lab_pin.sym} 2240 -180 0 1 {name=l156 lab=gated}
+C {lab_pin.sym} 2120 -200 0 0 {name=l178 lab=clockb}
+C {lab_pin.sym} 2120 -160 0 0 {name=l179 lab=enable}
+C {lab_pin.sym} 2240 -180 0 1 {name=l180 lab=gated}
 C {sky130_stdcells/nand2_1.sym} 2180 -100 0 0 {name=xg3 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2120 -120 0 0 {name=l157 lab=gated}
-C {lab_pin.sym} 2120 -80 0 0 {name=l158 lab=gated}
-C {lab_pin.sym} 2240 -100 0 1 {name=l159 lab=evaluate}
+C {lab_pin.sym} 2120 -120 0 0 {name=l181 lab=gated}
+C {lab_pin.sym} 2120 -80 0 0 {name=l182 lab=gated}
+C {lab_pin.sym} 2240 -100 0 1 {name=l183 lab=evaluate}
 C {sky130_stdcells/nand2_1.sym} 2180 -20 0 0 {name=xg4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2120 -40 0 0 {name=l160 lab=evaluate}
-C {lab_pin.sym} 2120 0 0 0 {name=l161 lab=run}
-C {lab_pin.sym} 2240 -20 0 1 {name=l162 lab=ckb}
+C {lab_pin.sym} 2120 -40 0 0 {name=l184 lab=evaluate}
+C {lab_pin.sym} 2120 0 0 0 {name=l185 lab=run}
+C {lab_pin.sym} 2240 -20 0 1 {name=l186 lab=ckb}
 C {sky130_stdcells/nand2_4.sym} 2180 60 0 0 {name=xg5 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2120 40 0 0 {name=l163 lab=ckb}
-C {lab_pin.sym} 2120 80 0 0 {name=l164 lab=ckb}
-C {lab_pin.sym} 2240 60 0 1 {name=l165 lab=ck}
-T {estimated wire and drain loads} 2380 -330 0 0 0.25 0.25 {}
-C {capa.sym} 2440 -260 0 0 {name=C1 m=1 value=13.8f}
-C {lab_pin.sym} 2440 -290 0 0 {name=l166 lab=x}
-C {lab_pin.sym} 2440 -230 0 0 {name=l167 lab=vss}
-C {capa.sym} 2440 -160 0 0 {name=C2 m=1 value=13.8f}
-C {lab_pin.sym} 2440 -190 0 0 {name=l168 lab=y}
-C {lab_pin.sym} 2440 -130 0 0 {name=l169 lab=vss}
-C {capa.sym} 2440 -60 0 0 {name=C3 m=1 value=10.4f}
-C {lab_pin.sym} 2440 -90 0 0 {name=l170 lab=ck}
-C {lab_pin.sym} 2440 -30 0 0 {name=l171 lab=vss}
-C {capa.sym} 2440 40 0 0 {name=C4 m=1 value=2.1f}
-C {lab_pin.sym} 2440 10 0 0 {name=l172 lab=q}
-C {lab_pin.sym} 2440 70 0 0 {name=l173 lab=vss}
-C {capa.sym} 2440 140 0 0 {name=C5 m=1 value=2.1f}
-C {lab_pin.sym} 2440 110 0 0 {name=l174 lab=qb}
-C {lab_pin.sym} 2440 170 0 0 {name=l175 lab=vss}
+C {lab_pin.sym} 2120 40 0 0 {name=l187 lab=ckb}
+C {lab_pin.sym} 2120 80 0 0 {name=l188 lab=ckb}
+C {lab_pin.sym} 2240 60 0 1 {name=l189 lab=ck}
+T {late clock} 2380 -330 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_1.sym} 2440 -260 0 0 {name=xl1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2380 -280 0 0 {name=l190 lab=ck}
+C {lab_pin.sym} 2380 -240 0 0 {name=l191 lab=ck}
+C {lab_pin.sym} 2500 -260 0 1 {name=l192 lab=delayb}
+C {sky130_stdcells/nand2_1.sym} 2440 -180 0 0 {name=xl2 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2380 -200 0 0 {name=l193 lab=delayb}
+C {lab_pin.sym} 2380 -160 0 0 {name=l194 lab=delayb}
+C {lab_pin.sym} 2500 -180 0 1 {name=l195 lab=delayed}
+C {sky130_stdcells/nand2_1.sym} 2440 -100 0 0 {name=xl3 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2380 -120 0 0 {name=l196 lab=ck}
+C {lab_pin.sym} 2380 -80 0 0 {name=l197 lab=delayed}
+C {lab_pin.sym} 2500 -100 0 1 {name=l198 lab=lateb}
+C {sky130_stdcells/nand2_4.sym} 2440 -20 0 0 {name=xl4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2380 -40 0 0 {name=l199 lab=lateb}
+C {lab_pin.sym} 2380 0 0 0 {name=l200 lab=lateb}
+C {lab_pin.sym} 2500 -20 0 1 {name=l201 lab=ck_late}
+T {late clock delay} 2640 -330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -260 0 0 {name=C0 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 -290 0 0 {name=l202 lab=delayb}
+C {lab_pin.sym} 2700 -230 0 0 {name=l203 lab=vss}
+T {estimated wire and drain loads} 2900 -330 0 0 0.25 0.25 {}
+C {capa.sym} 2960 -260 0 0 {name=C1 m=1 value=16.2f}
+C {lab_pin.sym} 2960 -290 0 0 {name=l204 lab=x}
+C {lab_pin.sym} 2960 -230 0 0 {name=l205 lab=vss}
+C {capa.sym} 2960 -160 0 0 {name=C2 m=1 value=16.2f}
+C {lab_pin.sym} 2960 -190 0 0 {name=l206 lab=y}
+C {lab_pin.sym} 2960 -130 0 0 {name=l207 lab=vss}
+C {capa.sym} 2960 -60 0 0 {name=C3 m=1 value=10.4f}
+C {lab_pin.sym} 2960 -90 0 0 {name=l208 lab=ck}
+C {lab_pin.sym} 2960 -30 0 0 {name=l209 lab=vss}
+C {capa.sym} 2960 40 0 0 {name=C4 m=1 value=10.4f}
+C {lab_pin.sym} 2960 10 0 0 {name=l210 lab=ck_late}
+C {lab_pin.sym} 2960 70 0 0 {name=l211 lab=vss}
+C {capa.sym} 2960 140 0 0 {name=C5 m=1 value=2.1f}
+C {lab_pin.sym} 2960 110 0 0 {name=l212 lab=q}
+C {lab_pin.sym} 2960 170 0 0 {name=l213 lab=vss}
+C {capa.sym} 2960 240 0 0 {name=C6 m=1 value=2.1f}
+C {lab_pin.sym} 2960 210 0 0 {name=l214 lab=qb}
+C {lab_pin.sym} 2960 270 0 0 {name=l215 lab=vss}
