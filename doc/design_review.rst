@@ -246,3 +246,94 @@ points of single devices and a plain follower, under a minute of CPU.
      - moderate
      - The done detector ends evaluation once decided.
      - The power row, over the column bench's 90 % flash.
+
+Late feedback clock and well biases
+-----------------------------------
+
+The comparator was changed again before its design work: the feedback gates
+moved to a late clock (ck_late, which rises after ck and falls with it) in an
+isolated p-well inside a deep n-well, with both well biases taken from replica
+junctions in the bias block and buffered by followers. A fresh reviewer, given
+only the specification, the revised plan and a description of the intended
+circuit, built its own ngspice decks of the bias path and the delay stage from
+that description (with follower sizes of its own choosing) and ran them at tt,
+ss at 0 C and 0.95 V, ff, and ss at 0.9 V. The decks were not kept in the
+repository. Cases H1 to H5 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - A plain source follower between each replica and its well drops a
+       threshold. The reviewer's decks delivered vnb of 0.09, 0.12 and
+       0.05 V at tt, slow and fast against replica levels of 0.29, 0.375 and
+       0.15 V, so the feedback p-well was barely biased. vpb had no path that
+       sources current, so it drifted with the wells' leakage.
+     - serious
+     - Each follower's gate-source drop is cancelled by a matched diode in
+       series with its replica. vpb is driven by a flipped follower with a
+       weak pull-up, and vnb by a follower fed from its own current-limited
+       supply with a weak pull-down. The built circuit delivers vdd - vpb of
+       0.42 V and vnb of 0.28 V at typical.
+     - wells_nwell_bias, wells_pwell_bias at every corner.
+   * - H2
+     - The ck_late delay of one NAND2 stage on a MIM load follows the
+       process: 6.6 ns at tt, 34.8 ns at ss and 0 C, 2.3 ns at ff and
+       63.7 ns at ss on 0.9 V. At slow it adds directly to every decision
+       time. A delay cap of 3.5 um gave 13.5 ns at slow and 159 ns for the
+       whole decision at slow and mid-scale in the reviewer's deck.
+     - serious
+     - Partly open. The delay is needed for the time that the ck edge's
+       overshoot of x and y above vdd takes to drain through the input
+       PMOS, and that time follows the same process, so a delay set by the
+       reference current was not adopted. The delay capacitor was swept with
+       the feedback count (see the comparator note).
+     - resolution at slow and at 0.9 V.
+   * - H3
+     - The replica levels fall by 2.4 to 3.4 mV/K and hardly depend on the
+       process, so at slow and 0 C the p-well gets about 0.375 V, where its
+       junction current is larger than at typical.
+     - moderate
+     - Not adopted. vnb keeps its own n+ / p-well replica. A vnb set a
+       fixed drop below vpb gives the fast corner the largest p-well bias
+       (about 0.38 V for a 0.3 V drop) and slow the smallest (about
+       0.23 V), the opposite of what the comparator needs, while the two
+       replicas give 0.15 V at fast and 0.33 V at slow. Both replicas fall
+       with temperature at about the same rate, so their difference, the
+       margin, moves far less than either level. The margin is printed at
+       every corner and on the 0.9 V rail, where it is smallest.
+     - wells_margin and wells_margin_0v9.
+   * - H4
+     - Nothing bounded the total well current, and the p+ / n-well / p-well /
+       n+ stack of the feedback units can bypass a limit placed on one well
+       alone.
+     - moderate
+     - Every supply path of the two buffers has its own current limiter
+       (a long device or a g5v0 limiter), and vpb - vnb is kept at least
+       0.2 V at typical so that the deep n-well junction stays reversed.
+     - wells_current, wells_current_0v9, wells_margin.
+   * - H5
+     - The kit's cell netlists carry no junction areas, so the schematic's
+       well currents differ from silicon by 0.15 to 740 times with the
+       corner and bias. A well level that depends on the current drawn from
+       it is therefore wrong in the schematic, mostly at slow.
+     - moderate
+     - The well biases are low-impedance sources whose level is set by the
+       replica and not by the load. The wells rows are written for the
+       schematic and the capacitance-only extraction, and the wells_current
+       row says that it overstates silicon.
+     - wells rows; judged with junction areas is not done.
+
+The reviewer found sound, by its runs: start-up of the bias with no current
+flowing, ck_late falling with ck, the buffers' settled levels, and the sign of
+the decision at tt and ff between 0.30 and 0.45 V common mode. The stop latch
+was found sound by argument only. A thin margin was seen at cm = vdd and slow,
+where the ck_late edge dips the winning node to 0.144 V. It did not check the
+done detector's race, mismatch, the kick of the clock into the wells, the
+bipolar stack, the extracted layout or power.

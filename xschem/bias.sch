@@ -428,7 +428,7 @@ ad=0.58
 pd=4.58
 as=0.58
 ps=4.58
-nrd=0 nrs=0
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -446,7 +446,7 @@ ad=0.29
 pd=2.58
 as=0.29
 ps=2.58
-nrd=0 nrs=0
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -464,7 +464,7 @@ ad=0.29
 pd=2.58
 as=0.29
 ps=2.58
-nrd=0 nrs=0
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -482,7 +482,7 @@ ad=0.29
 pd=2.58
 as=0.29
 ps=2.58
-nrd=0 nrs=0
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -501,7 +501,7 @@ ad=20
 pd=42
 as=20
 ps=42
-nrd=0 nrs=0
+nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -519,7 +519,7 @@ ad=1.16
 pd=8.58
 as=1.16
 ps=8.58
-nrd=0 nrs=0
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -537,7 +537,7 @@ ad=0.1218
 pd=1.42
 as=0.1218
 ps=1.42
-nrd=0 nrs=0
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -555,7 +555,7 @@ ad=1.16
 pd=8.58
 as=1.16
 ps=8.58
-nrd=0 nrs=0
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -573,7 +573,7 @@ ad=0.1218
 pd=1.42
 as=0.1218
 ps=1.42
-nrd=0 nrs=0
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -591,7 +591,7 @@ ad=11.6
 pd=80.58
 as=11.6
 ps=80.58
-nrd=0 nrs=0
+nrd=0.0072 nrs=0.0072
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -609,7 +609,7 @@ ad=4.64
 pd=32.58
 as=4.64
 ps=32.58
-nrd=0 nrs=0
+nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -627,7 +627,7 @@ ad=0.29
 pd=2.58
 as=0.29
 ps=2.58
-nrd=0 nrs=0
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -649,7 +649,7 @@ ad=20
 pd=42
 as=20
 ps=42
-nrd=0 nrs=0
+nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -667,7 +667,7 @@ ad=0.1218
 pd=1.42
 as=0.1218
 ps=1.42
-nrd=0 nrs=0
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -685,7 +685,7 @@ ad=0.1218
 pd=1.42
 as=0.1218
 ps=1.42
-nrd=0 nrs=0
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -703,7 +703,7 @@ ad=3.654
 pd=25.78
 as=3.654
 ps=25.78
-nrd=0 nrs=0
+nrd=0.023 nrs=0.023
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -721,7 +721,7 @@ ad=2.32
 pd=16.58
 as=2.32
 ps=16.58
-nrd=0 nrs=0
+nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -739,7 +739,7 @@ ad=0.696
 pd=5.38
 as=0.696
 ps=5.38
-nrd=0 nrs=0
+nrd=0.1208 nrs=0.1208
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

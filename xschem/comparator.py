@@ -11,9 +11,16 @@ import sys
 INPUT_UNITS = 6
 FEEDBACK_UNITS = 16
 
+# N-WELL OF THE GATES THAT READ X AND Y
+# On vdd rather than vpb, the weaker PMOS put their threshold below the weak high
+# that the winning node reaches at cm = vdd, slow.
+READER_NWELL = "vdd"
+
 # CK_LATE DELAY
-# One NAND2 stage loaded by a MIM capacitor, sized for about 10 ns at typical.
-DELAY_CAP_UM = 8.0
+# One NAND2 stage loaded by a MIM capacitor. 4 um keeps the decision right at low
+# common mode at typical and takes about a third off the slow corner's delay
+# against 8 um, whose delay grew to about 22 ns there.
+DELAY_CAP_UM = 4.0
 
 # ESTIMATED WIRE AND DRAIN LOADS
 # The kit's cell netlists carry no junction areas, so each drain on a node is
@@ -28,62 +35,62 @@ PINS = [
 ]
 
 
-def nand_cells(input_units, feedback_units):
-    """(group, name, size, A, B, Y, p-well) for every cell, in drawing order."""
+def nand_cells(input_units, feedback_units, reader_nwell):
+    """(group, name, size, A, B, Y, p-well, n-well) for every cell, in drawing order."""
     cells = []
 
     # input gates: the input on A, the top of the stack, and the clock at the bottom
     # With the input at the bottom, the node between the two devices keeps the last
     # decision through the reset at low common mode and the comparator follows it.
     for index in range(input_units):
-        cells.append(("input gates I1", f"I1_{index}", 1, "inp", "ck", "x", "vss"))
+        cells.append(("input gates I1", f"I1_{index}", 1, "inp", "ck", "x", "vss", "vpb"))
     for index in range(input_units):
-        cells.append(("input gates I2", f"I2_{index}", 1, "inn", "ck", "y", "vss"))
+        cells.append(("input gates I2", f"I2_{index}", 1, "inn", "ck", "y", "vss", "vpb"))
 
     # feedback gates onto the same nodes, in the isolated p-well
     for index in range(feedback_units):
-        cells.append(("feedback gates I3", f"I3_{index}", 1, "ck_late", "y", "x", "vnb"))
+        cells.append(("feedback gates I3", f"I3_{index}", 1, "ck_late", "y", "x", "vnb", "vpb"))
     for index in range(feedback_units):
-        cells.append(("feedback gates I4", f"I4_{index}", 1, "ck_late", "x", "y", "vnb"))
+        cells.append(("feedback gates I4", f"I4_{index}", 1, "ck_late", "x", "y", "vnb", "vpb"))
 
     # output latch behind two inverting stages
     # The latch gate whose output rises couples back into its input. Fed straight from
     # x and y, that kick favours the previous decision by more than 20 mV.
     # The first stage sits in the forward-biased p-well, so that its threshold lies
     # below the weak high that the winning node reaches at cm = vdd.
-    cells.append(("latch buffers", "B1", 1, "vdd", "x", "xb", "vnb"))
-    cells.append(("latch buffers", "B2", 1, "vdd", "y", "yb", "vnb"))
-    cells.append(("latch buffers", "B3", 1, "vdd", "xb", "xset", "vss"))
-    cells.append(("latch buffers", "B4", 1, "vdd", "yb", "yset", "vss"))
-    cells.append(("output latch", "I5", 1, "xset", "qb", "q", "vss"))
-    cells.append(("output latch", "I6", 1, "yset", "q", "qb", "vss"))
+    cells.append(("latch buffers", "B1", 1, "vdd", "x", "xb", "vnb", reader_nwell))
+    cells.append(("latch buffers", "B2", 1, "vdd", "y", "yb", "vnb", reader_nwell))
+    cells.append(("latch buffers", "B3", 1, "vdd", "xb", "xset", "vss", "vpb"))
+    cells.append(("latch buffers", "B4", 1, "vdd", "yb", "yset", "vss", "vpb"))
+    cells.append(("output latch", "I5", 1, "xset", "qb", "q", "vss", "vpb"))
+    cells.append(("output latch", "I6", 1, "yset", "q", "qb", "vss", "vpb"))
 
     # done detector: x and y differ
     # The first gate is split in two with its inputs swapped, so that x and y
     # carry equal loads. The gates that read x and y share the buffers' p-well.
-    cells.append(("done detector", "D1a", 1, "x", "y", "same", "vnb"))
-    cells.append(("done detector", "D1b", 1, "y", "x", "same", "vnb"))
-    cells.append(("done detector", "D2", 1, "x", "same", "xhighb", "vnb"))
-    cells.append(("done detector", "D3", 1, "y", "same", "yhighb", "vnb"))
-    cells.append(("done detector", "D4", 1, "xhighb", "yhighb", "differ", "vss"))
-    cells.append(("done detector", "D5", 1, "differ", "differ", "setb", "vss"))
+    cells.append(("done detector", "D1a", 1, "x", "y", "same", "vnb", reader_nwell))
+    cells.append(("done detector", "D1b", 1, "y", "x", "same", "vnb", reader_nwell))
+    cells.append(("done detector", "D2", 1, "x", "same", "xhighb", "vnb", reader_nwell))
+    cells.append(("done detector", "D3", 1, "y", "same", "yhighb", "vnb", reader_nwell))
+    cells.append(("done detector", "D4", 1, "xhighb", "yhighb", "differ", "vss", "vpb"))
+    cells.append(("done detector", "D5", 1, "differ", "differ", "setb", "vss", "vpb"))
 
     # stop latch, cleared while the bench clock is high
-    cells.append(("stop latch", "S1", 1, "setb", "run", "stop", "vss"))
-    cells.append(("stop latch", "S2", 1, "clockb", "stop", "run", "vss"))
+    cells.append(("stop latch", "S1", 1, "setb", "run", "stop", "vss", "vpb"))
+    cells.append(("stop latch", "S2", 1, "clockb", "stop", "run", "vss", "vpb"))
 
     # clock gate: ck = enable and not clock and run
-    cells.append(("clock gate", "G1", 1, "clock", "clock", "clockb", "vss"))
-    cells.append(("clock gate", "G2", 1, "clockb", "enable", "gated", "vss"))
-    cells.append(("clock gate", "G3", 1, "gated", "gated", "evaluate", "vss"))
-    cells.append(("clock gate", "G4", 1, "evaluate", "run", "ckb", "vss"))
-    cells.append(("clock gate", "G5", 4, "ckb", "ckb", "ck", "vss"))
+    cells.append(("clock gate", "G1", 1, "clock", "clock", "clockb", "vss", "vpb"))
+    cells.append(("clock gate", "G2", 1, "clockb", "enable", "gated", "vss", "vpb"))
+    cells.append(("clock gate", "G3", 1, "gated", "gated", "evaluate", "vss", "vpb"))
+    cells.append(("clock gate", "G4", 1, "evaluate", "run", "ckb", "vss", "vpb"))
+    cells.append(("clock gate", "G5", 4, "ckb", "ckb", "ck", "vss", "vpb"))
 
     # late clock: ck_late = ck and ck delayed, so it rises late and falls with ck
-    cells.append(("late clock", "L1", 1, "ck", "ck", "delayb", "vss"))
-    cells.append(("late clock", "L2", 1, "delayb", "delayb", "delayed", "vss"))
-    cells.append(("late clock", "L3", 1, "ck", "delayed", "lateb", "vss"))
-    cells.append(("late clock", "L4", 4, "lateb", "lateb", "ck_late", "vss"))
+    cells.append(("late clock", "L1", 1, "ck", "ck", "delayb", "vss", "vpb"))
+    cells.append(("late clock", "L2", 1, "delayb", "delayb", "delayed", "vss", "vpb"))
+    cells.append(("late clock", "L3", 1, "ck", "delayed", "lateb", "vss", "vpb"))
+    cells.append(("late clock", "L4", 4, "lateb", "lateb", "ck_late", "vss", "vpb"))
     return cells
 
 
@@ -91,8 +98,8 @@ def drains(cells, node):
     return sum(cell[2] for cell in cells if cell[5] == node)
 
 
-def schematic(input_units, feedback_units, delay_cap_um):
-    cells = nand_cells(input_units, feedback_units)
+def schematic(input_units, feedback_units, delay_cap_um, reader_nwell):
+    cells = nand_cells(input_units, feedback_units, reader_nwell)
     lines = ["v {xschem version=3.4.4 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     labels = 0
 
@@ -119,9 +126,9 @@ def schematic(input_units, feedback_units, delay_cap_um):
     for column, (group, members) in enumerate(groups):
         x = 100 + 260 * column
         lines.append(f"T {{{group}}} {x - 60} -330 0 0 0.25 0.25 {{}}")
-        for row, (_, name, size, a, b, y_net, pwell) in enumerate(members):
+        for row, (_, name, size, a, b, y_net, pwell, nwell) in enumerate(members):
             y = -260 + 80 * row
-            power = f"VGND=vss VNB={pwell} VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__"
+            power = f"VGND=vss VNB={pwell} VPB={nwell} VPWR=vdd prefix=sky130_fd_sc_hd__"
             lines.append(f"C {{sky130_stdcells/nand2_{size}.sym}} {x} {y} 0 0 {{name=x{name.lower()} {power}}}")
             label(x - 60, y - 20, a, False)
             label(x - 60, y + 20, b, False)
@@ -155,8 +162,9 @@ def main():
     parser.add_argument("--input-units", type=int, default=INPUT_UNITS)
     parser.add_argument("--feedback-units", type=int, default=FEEDBACK_UNITS)
     parser.add_argument("--delay-cap-um", type=float, default=DELAY_CAP_UM)
+    parser.add_argument("--reader-nwell", choices=["vdd", "vpb"], default=READER_NWELL)
     args = parser.parse_args()
-    sys.stdout.write(schematic(args.input_units, args.feedback_units, args.delay_cap_um))
+    sys.stdout.write(schematic(args.input_units, args.feedback_units, args.delay_cap_um, args.reader_nwell))
 
 
 if __name__ == "__main__":

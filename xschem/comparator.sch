@@ -196,11 +196,11 @@ C {lab_pin.sym} 820 920 0 0 {name=l130 lab=ck_late}
 C {lab_pin.sym} 820 960 0 0 {name=l131 lab=x}
 C {lab_pin.sym} 940 940 0 1 {name=l132 lab=y}
 T {latch buffers} 1080 -330 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 1140 -260 0 0 {name=xb1 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 1140 -260 0 0 {name=xb1 VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1080 -280 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 1080 -240 0 0 {name=l134 lab=x}
 C {lab_pin.sym} 1200 -260 0 1 {name=l135 lab=xb}
-C {sky130_stdcells/nand2_1.sym} 1140 -180 0 0 {name=xb2 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 1140 -180 0 0 {name=xb2 VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1080 -200 0 0 {name=l136 lab=vdd}
 C {lab_pin.sym} 1080 -160 0 0 {name=l137 lab=y}
 C {lab_pin.sym} 1200 -180 0 1 {name=l138 lab=yb}
@@ -222,19 +222,19 @@ C {lab_pin.sym} 1340 -200 0 0 {name=l148 lab=yset}
 C {lab_pin.sym} 1340 -160 0 0 {name=l149 lab=q}
 C {lab_pin.sym} 1460 -180 0 1 {name=l150 lab=qb}
 T {done detector} 1600 -330 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 1660 -260 0 0 {name=xd1a VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 1660 -260 0 0 {name=xd1a VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1600 -280 0 0 {name=l151 lab=x}
 C {lab_pin.sym} 1600 -240 0 0 {name=l152 lab=y}
 C {lab_pin.sym} 1720 -260 0 1 {name=l153 lab=same}
-C {sky130_stdcells/nand2_1.sym} 1660 -180 0 0 {name=xd1b VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 1660 -180 0 0 {name=xd1b VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1600 -200 0 0 {name=l154 lab=y}
 C {lab_pin.sym} 1600 -160 0 0 {name=l155 lab=x}
 C {lab_pin.sym} 1720 -180 0 1 {name=l156 lab=same}
-C {sky130_stdcells/nand2_1.sym} 1660 -100 0 0 {name=xd2 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 1660 -100 0 0 {name=xd2 VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1600 -120 0 0 {name=l157 lab=x}
 C {lab_pin.sym} 1600 -80 0 0 {name=l158 lab=same}
 C {lab_pin.sym} 1720 -100 0 1 {name=l159 lab=xhighb}
-C {sky130_stdcells/nand2_1.sym} 1660 -20 0 0 {name=xd3 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 1660 -20 0 0 {name=xd3 VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1600 -40 0 0 {name=l160 lab=y}
 C {lab_pin.sym} 1600 0 0 0 {name=l161 lab=same}
 C {lab_pin.sym} 1720 -20 0 1 {name=l162 lab=yhighb}
@@ -294,7 +294,7 @@ C {lab_pin.sym} 2380 -40 0 0 {name=l199 lab=lateb}
 C {lab_pin.sym} 2380 0 0 0 {name=l200 lab=lateb}
 C {lab_pin.sym} 2500 -20 0 1 {name=l201 lab=ck_late}
 T {late clock delay} 2640 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -260 0 0 {name=C0 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -260 0 0 {name=C0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -290 0 0 {name=l202 lab=delayb}
 C {lab_pin.sym} 2700 -230 0 0 {name=l203 lab=vss}
 T {estimated wire and drain loads} 2900 -330 0 0 0.25 0.25 {}
