@@ -2,13 +2,13 @@ Comparator
 ==========
 
 The comparator is built only from sky130_fd_sc_hd NAND2 cells at transistor
-level, on the 1.0 V rail, with every n-well on ``vpb``. It follows the
-topology of *Rail to Rail ICMR and High Performance ULV Standard-Cell-Based
-Comparator for Biomedical and IoT Applications* (Section III): input gates I1
-and I2 pre-amplify the input while the internal clock ``ck`` is high, feedback
-gates I3 and I4 drive the same nodes x and y for current-mode positive
-feedback, and a NAND2 set-reset latch holds the decision. The schematic is
-typed out by ``xschem/comparator.py``, which holds the unit counts.
+level, on the 1.0 V rail. It follows the topology of *Rail to Rail ICMR and
+High Performance ULV Standard-Cell-Based Comparator for Biomedical and IoT
+Applications* (Section III): input gates I1 and I2 pre-amplify the input while
+the internal clock ``ck`` is high, feedback gates I3 and I4 drive the same
+nodes x and y for current-mode positive feedback, and a NAND2 set-reset latch
+holds the decision. The schematic is typed out by ``xschem/comparator.py``,
+which holds the unit counts, the wells of each group and the delay capacitor.
 
 Ports
 -----
@@ -22,7 +22,9 @@ clock     in         bench clock from a kit buffer at 1.8 V
 enable    in         cmp_en from a kit buffer at 1.8 V
 q         out        1 when inp is above inn
 qb        out        complement of q
-vpb       inout      n-well bias, about vdd - 0.30 V from the bias block
+vpb       inout      n-well bias, about vdd - 0.42 V at typical
+vnb       inout      bias of the feedback gates' isolated p-well, about
+                     0.28 V at typical
 vdd       inout      1.0 V comparator rail
 vss       inout      ground
 ========  =========  ====================================================
@@ -32,109 +34,141 @@ Operation
 
 The comparator evaluates while the bench clock is low. ``ck`` is
 enable AND NOT clock AND run, so with ``enable`` low every gate output stays
-high and no current flows. When ``ck`` rises, the feedback gates pull x and y
-down together until their PMOS turn on, and the input gates tip the balance.
-The feedback then drives one node to ground and the other back to vdd.
+high and no current flows. The feedback gates are clocked by ``ck_late``,
+which is ``ck`` AND ``ck`` delayed by one NAND2 stage loaded by the MIM
+capacitor C0. It rises after ``ck`` and falls with it, so the feedback is off
+while the ck edge's kick on x and y drains away, and no current is left
+flowing after the stop. A deck of the comparator alone with ideal well
+biases gave a delay of 3.8, 11.0 and 1.7 ns at tt, slow and fast with the
+4 um C0, and 8.4, 24.3 and 3.5 ns with 8 um. The delay follows the process,
+as does the time the kick takes to drain (the design review's case H2).
 
-The done detector is NAND2 logic for "x and y differ". It sets a stop latch,
-which takes ``run`` low and ends the evaluation. This ends the class-A current
-of the input gates as soon as the decision is held. The stop latch is cleared
-while the bench clock is high. The controller samples the level-shifted
-decision at the next rising clock edge, at the end of the evaluation.
+Once ``ck_late`` rises the feedback gates pull x and y down together until
+their PMOS turn on, and the input gates tip the balance. The feedback then
+drives one node to ground and holds the other high. The done detector is
+NAND2 logic for "x and y differ". It sets a stop latch, which takes ``run``
+low and ends the evaluation, and so the class-A current of the input gates.
+The stop latch is cleared only while the bench clock is high, so there is
+exactly one evaluation a step. The controller samples the level-shifted
+decision at the next rising clock edge.
 
-Sizes
------
+Sizes and wells
+---------------
 
-=====================  ==============  =============================================
-Group                  Cells           Reason
-=====================  ==============  =============================================
-input gates I1, I2     6 nand2_1 each  input on A, clock on B (see below)
-feedback gates I3, I4  12 nand2_1 each hold the winning node against the input
-                                       NMOS at 1.0 V common mode at typical
-latch buffers          4 nand2_1       keep the latch's kick off x and y
-output latch I5, I6    2 nand2_1
-done detector          6 nand2_1       x and y differ, symmetric loads
-stop latch             2 nand2_1
-clock gate             4 nand2_1,      ck drives 36 gate inputs
+=====================  ==============  ========  ========  ================================
+Group                  Cells           p-well    n-well    Reason
+=====================  ==============  ========  ========  ================================
+input gates I1, I2     6 nand2_1 each  vss       vpb       input on A, clock on B
+feedback gates I3, I4  16 nand2_1      vnb       vpb       hold the winning node against
+                       each                                the input NMOS at cm = vdd
+latch buffers B1, B2   2 nand2_1       vnb       vdd       threshold below the weak high
+                                                           of the winning node
+latch buffers B3, B4   2 nand2_1       vss       vpb
+output latch I5, I6    2 nand2_1       vss       vpb
+done detector          4 nand2_1 on    vnb       vdd       as B1 and B2
+                       x and y, 2 more vss       vpb
+stop latch             2 nand2_1       vss       vpb
+clock gate             4 nand2_1,      vss       vpb       ck drives 44 gate inputs
                        1 nand2_4
-=====================  ==============  =============================================
+late clock             3 nand2_1,      vss       vpb       C0 of 4 um by 4 um
+                       1 nand2_4
+=====================  ==============  ========  ========  ================================
 
-Three things set these choices, each found in simulation and recorded in
-the design failures note.
+The first cut's choices still stand: the input on A, the top of the NMOS
+stack, so that the node between the two devices does not keep the last
+decision; two inverting stages between x, y and the latch, so that the
+latch's kick stays off x and y; six input units, because four gave too much
+noise. The rest was set by the runs below.
 
-- The input sits on A, the top of the NMOS stack, and the clock at the
-  bottom. With the input at the bottom, the node between the two devices held
-  its charge from the last evaluation and the comparator repeated its last
-  answer at low common mode.
-- At 1.0 V common mode the input NMOS are far stronger than the hvt
-  feedback PMOS. Below a feedback-to-input ratio of two, x and y both fall
-  to ground at typical and never split. At slow the ratio must be six.
-- The latch gate whose output rises couples back into its own input. Fed
-  straight from x and y, that kick favoured the previous decision by more than
-  20 mV. Two inverting stages now sit between x, y and the latch.
+Well biases
+-----------
 
-The input units are six, not eight. A ratio of six for slow (48 feedback
-units against 8) made a 5 us bench run take more than 7 minutes, and four
-input units against 24 feedback units put the comparator's noise at 3.05 mV,
-over the noise row on its own. Six against twelve gives 1.66 mV and decides
-at 1.0 V at typical and fast, but not at slow.
+Both well biases come from replica junctions in the bias block (see the front
+end note). ``vpb`` holds every n-well except that of the gates that read x
+and y about 0.42 V forward of vdd, and ``vnb`` holds the feedback gates'
+isolated p-well (a deep n-well on ``vpb``) about 0.28 V forward of ground at
+typical. Both levels fall as the die warms. The isolated p-well must never be
+forward of its deep n-well, so ``vpb - vnb`` is a printed row at every corner
+and on the 0.9 V rail.
 
-Well bias
----------
+The schematic's cells carry no junction areas. Their well currents are
+therefore far larger than in silicon (the design review's case H5), and the
+wells rows overstate the current.
 
-``vpb`` is about 0.30 V below vdd. More forward bias speeds the slow corner,
-but the comparator's wells then conduct: at 0.5 V of forward bias they drew
-49 uA at slow and 0 C, and at 0.7 V 12 mA. The bias block's resistor and
-0.5 uA sink cannot pull ``vpb`` further, and the column's power budget could
-not pay for it.
+First cut, measured mechanisms
+------------------------------
+
+The first cut had every gate's p-well on vss, every n-well on a resistor bias
+about 0.30 V below vdd, and the feedback gates on ``ck``. Runs on copies of
+that schematic, with nominal devices and the resolution bench at a 0.1 ns step
+ceiling, showed three mechanisms.
+
+- Wrong sign at typical between 0.30 and 0.45 V common mode. The ck edge lifts
+  x and y about 58 mV above vdd. While they are above vdd the input PMOS
+  conduct backwards into vdd, the one with the lower input harder, and the
+  feedback gates, switched on by the same edge, amplify that offset at about
+  31 uA/V. Runs with the stop latch disabled and with ideal inputs ruled out
+  the stop latch and kickback. Clocking I3 and I4 about 10.9 ns after I1 and
+  I2 decided right at typical from 0 V to 1.0 V, worst 61 ns. This is why
+  the feedback gates now run on ``ck_late``.
+- No decision at slow in the middle of the range. With every n-well 0.45 V
+  forward, the feedback p-wells 0.42 V forward, 16 feedback units and the
+  late clock, slow gave 24, 69, 103, 141, 174, 183 and 41 ns at 0, 0.25,
+  0.30, 0.35, 0.40, 0.5 and 0.75 of vdd, and no correct q at vdd. There x and
+  y split the right way but the winning node stopped near 0.48 V, against
+  the latch buffers' threshold of about 0.475 V.
+- Junction areas. The kit's cell netlists have none, so the schematic's well
+  current at slow and 0.4 V of forward bias was 1.5 uA against about 2 nA
+  with areas estimated from the cell. A current forced into a well sets the
+  wrong voltage in the schematic, which is why both biases are low-impedance
+  sources set by a replica.
 
 Resolution against common mode
-------------------------------
+-------------------------------
 
 Resolution is the time from the evaluating clock edge at the comparator's
 clock pin to both outputs being correct, at 2 mV overdrive through the
-coupling network, loaded by the level shifter, worse of both signs. The
-grid points come from CI's ``signoff run signoff/column.toml``, the others
-from ``signoff sim signoff/column.toml resolution --at cm_frac=...``, all on
-the schematic with nominal devices:
+coupling network, loaded by the level shifter, worse of both signs. All
+figures below are from ``signoff sim signoff/column.toml resolution`` on the
+schematic with nominal devices, at a 0.1 ns step ceiling, for the sizes in
+the table above unless a column says otherwise.
 
-=========  =========  =========  =========
-cm         tt (ns)    slow (ns)  fast (ns)
-=========  =========  =========  =========
-0 V        5.4        20.3       2.7
-0.25 vdd   12.7       miss       3.0
-0.30 vdd   miss
-0.40 vdd   miss
-0.45 vdd   60.2
-0.5 vdd    59.3       miss       5.9
-0.6 vdd    32.2
-0.75 vdd   7.8        36.9       3.0
-1.0 vdd    36.4       miss       3.3
-=========  =========  =========  =========
+RESOLUTION_TABLE
 
-"miss" is a decision of the wrong sign or none within the half period, which
-the bench reads as 400 ns. Blank cells were not run with this sizing. The resolution row's grid (0, 0.25, 0.5, 0.75 and
-1.0 of vdd) steps over the wrong band at typical, so the project's own row
-resolution_low_cm runs 0.30, 0.35 and 0.40 of vdd.
+"miss" is a decision of the wrong sign or none within the 200 ns half
+period, which the bench reads as 400 ns.
 
-With four input and 24 feedback units the slow corner was also run at
-0.125, 0.375, 0.625 and 0.875 of vdd: only 0.875 decided (27.7 ns), and
-0.75 (61.9 ns). The band without a decision at slow therefore reaches from
-about 0.1 V to about 0.6 V.
+The cm = vdd column at slow was mended at its cause. With the readers of x
+and y on ``vpb``, the winning node stopped at 0.38 V (six input stacks fully
+on against the feedback PMOS) and B2 read it as low, so q and qb were both
+high. On a vdd n-well the readers' PMOS are weaker and their threshold falls
+below that level, and q comes right at about 30 ns. With 16 feedback units
+the winning node still stays near 0.4 V at slow, below the done detector's
+threshold, so there the evaluation runs on to the end of the half period
+with the input gates' current flowing. 24 units lift it to 0.75 V and stop
+cleanly, but slow the middle of the range (below).
 
-At slow the rail is below the sum of the NMOS threshold and the hvt PMOS
-threshold, so at the switching point of x and y every device is below
-threshold and regeneration takes far longer than the 200 ns half period. At
-1.0 V the twelve feedback units no longer hold the winning node against the
-input NMOS. The resolution rows stay open there, and the attempts are
-recorded in the design failures note.
+Slow corner, middle of the range
+--------------------------------
 
-At low common mode the decision comes out the wrong way round. The split of
-x and y is set within about 2 ns of ck rising, while the feedback gates pull
-both nodes down together and before the input gates' current has acted. We
-take the cause to be the input NMOS's gate capacitance to x, which grows
-with the input near threshold and slows the node of the higher input. This
-is why the converter's reset level is 0.5 V.
+At slow (ss, 0.95 V, 0 C) and 0.5 vdd the comparator still does not decide
+within 200 ns. A run with the inner nodes saved (24 feedback units, 8 um
+delay capacitor) shows the sequence: ``ck_late`` rises 22 ns after ``ck``;
+until then the feedback PMOS hold x and y at vdd, so the input gates build
+no difference; x and y then settle together to about 0.42 V over some 50 ns,
+and their difference grows e-fold every 35 ns (15 mV to 83 mV in 60 ns).
+
+A bench of the core alone with both clocks held high (six input and 24
+feedback units a side, slow, inputs 2 mV apart at 0.475 V, wells from ideal
+sources) gives the same 35 ns time constant. The half-circuit's DC gain at
+the switching point is 28, so the loop does regenerate, but slowly: at
+0.42 V every device of the feedback gates is deep in subthreshold at 0 C.
+The time constant hardly moves with the loads (33.6 ns without the readers,
+34.3 ns with three input units, 40 ns with 16 feedback units), and only
+forward bias moves it: 23.6 ns with ``vnb`` at 0.45 V, 25 ns with ``vpb``
+0.5 V below vdd, 17 ns with both, where the schematic's wells draw 27 uA.
+Input p-wells on ``vnb`` gave 36.5 ns. The attempts are recorded in the
+design failures note, and the row stays open with its best figure.
 
 Offset
 ------

@@ -292,8 +292,10 @@ repository. Cases H1 to H5 are its findings.
      - Partly open. The delay is needed for the time that the ck edge's
        overshoot of x and y above vdd takes to drain through the input
        PMOS, and that time follows the same process, so a delay set by the
-       reference current was not adopted. The delay capacitor was swept with
-       the feedback count (see the comparator note).
+       reference current was not adopted. C0 was cut from 8 um to 4 um,
+       which gives 3.8, 11.0 and 1.7 ns at tt, slow and fast and still
+       decides right at low common mode at typical (16.3, 21.6 and 26.3 ns
+       at 0.30, 0.35 and 0.40 of vdd).
      - resolution at slow and at 0.9 V.
    * - H3
      - The replica levels fall by 2.4 to 3.4 mV/K and hardly depend on the

@@ -127,12 +127,12 @@ with nominal devices, unless a line says otherwise.
 Resolution at slow, still missed
 --------------------------------
 
-At slow (ss, 0.95 V, 0 C) the comparator does not decide within the 200 ns
-half period between about 0.2 V and 0.6 V common mode, or decides the wrong
-way round. The rail is below the sum of the NMOS threshold and the hvt PMOS
-threshold, so at the switching point of x and y every device is below
-threshold. The attempts, each a run of the resolution bench with four or
-eight input units:
+At slow (ss, 0.95 V, 0 C) the comparator of the first cut did not decide
+within the 200 ns half period between about 0.2 V and 0.6 V common mode, or
+decided the wrong way round. The rail is below the sum of the NMOS threshold
+and the hvt PMOS threshold, so at the switching point of x and y every device
+is below threshold. The first cut's attempts, each a run of the resolution
+bench with four or eight input units:
 
 1. More feedback against the input (12, 16, 24, 48 feedback units against
    8 input units, and 16 and 24 against 4). This mends 1.0 V from a ratio of
@@ -141,18 +141,37 @@ eight input units:
    (34.5 ns) but not 0.5 V, and the wells then draw 49 uA, at vdd - 0.7 V
    12 mA. A longer bias resistor (920 um) moved vpb by only 5 mV, because the
    wells' own current holds it. Reverted.
-3. Clock and input on the other pins of the NAND2 stacks (clock at the top or
-   bottom of the input gates and of the feedback gates, all four
-   combinations). At typical, 0.30 V and 0.35 V failed in every
-   combination, by the last decision being held or by an inverted one, so
-   slow was not run.
+3. Clock and input on the other pins of the NAND2 stacks (all four
+   combinations). At typical, 0.30 V and 0.35 V failed in every combination,
+   so slow was not run.
 4. Forward bias of the NMOS bodies, tried once with the p-well as a separate
-   node: 0.45 V of bias at 0.5 V common mode decided in 88 ns (0.3 V of bias:
-   161 ns), with 4.4 uA into the well. This needs an isolated p-well (deep
-   n-well) in the layout and its own bias, and is not in the design.
+   node: 0.45 V of bias at 0.5 V common mode decided in 88 ns, with 4.4 uA
+   into the well. This led to the isolated p-well of the present design.
 
-The resolution row at slow stays open with the best figures of the
-comparator note.
+The present design (feedback gates on a late clock in a p-well on vnb, both
+wells from replicas) was then run with the signoff resolution bench at slow
+and a 0.1 ns step ceiling. Each attempt below is one such run:
+
+5. Readers of x and y on vpb, 16 feedback units, 8 um delay capacitor:
+   37.6, 81.4, 165.5, miss, 55.0 and miss at 0, 0.25, 0.35, 0.5, 0.75 and
+   1.0 of vdd. At 1.0 q and qb were both high, because the winning node
+   stopped at 0.38 V against B2's threshold.
+6. Readers on a vdd n-well and 24 feedback units (8 um): 1.0 mended
+   (41.2 ns) with a clean stop, but 0.35 grew to 190.9 ns and 0.5 still
+   missed. 32 units missed at both 0.35 and 0.5.
+7. Readers on a vdd n-well, 16 units and a 4 um delay capacitor, which cuts
+   the late clock's delay at slow from 24.3 ns to 11.0 ns (a deck of the
+   comparator alone with ideal well biases): 71.9 ns at 0.25,
+   154.7 ns at 0.35 and 29.1 ns at 1.0, met; 0.5 still missed. This is the
+   design.
+
+The core bench of the comparator note shows why 0.5 stays out of reach: the
+regeneration time constant at the switching point is 35 to 40 ns at slow,
+set by the feedback devices' subthreshold current, so five time constants and
+the late clock's delay exceed the half period. Only more forward bias moves
+it (17 ns with both wells about 0.5 V forward), and at that bias the wells'
+junctions and the p+ / n-well / p-well / n+ stack conduct in earnest. The
+resolution row at 0.5 vdd and slow stays pending with the best figure.
 
 Offset, still missed
 --------------------

@@ -44,8 +44,10 @@ Output        Devices                       Function
 ============  ============================  ======================================
 ibias         M1 to M4, four units          diode of the mirror
 icol          M5 to M8, four units          column load, 0.5 uA
-vpb           M9 to M12, four units, R1,    vdd minus I R1, the comparator's
-              C1                            n-well bias
+vpb           M30 to M41, C2                the comparator's n-well bias, about
+                                            0.42 V below vdd at typical
+vnb           M42 to M47, C3                the feedback gates' p-well bias,
+                                            about 0.28 V at typical
 iramp         M13 to M17, five units in     about 21 nA into the ramp
               series, L 6.5 um              generator's PMOS diode
 floor         M18 to M22 in series, M23,    floor device on the column line
@@ -57,12 +59,26 @@ Notes on the choices:
 - The mirror first used one W 8 um diode against W 2 um outputs. The ratio
   then moved by about 9 % over the corners, because the kit's g5v0d10v5
   threshold shift depends on the width. With equal units it moves by 3 %.
-- ``vpb`` is the drop of 0.5 uA across R1 (res_high_po, W 0.35 um, L 600 um),
-  about 0.30 V at typical. The drop follows R1's length at 0.49 mV/um, so the
-  range of 0.25 to 0.4 V is L 500 to 810 um. It moves with the resistor
-  corner (about 14 %) and little with temperature. C1 (cap_mim_m3_1, 0.5 pF)
-  from ``vpb`` to ``vdd`` is there to keep the comparator's switching edges
-  off ``vpb``.
+- ``vpb`` and ``vnb`` come from replica junctions. One mirror unit
+  (0.125 uA) feeds a reference leg of lvt diodes, from which a long NMOS
+  (W 0.42 um, L 8 um) sinks about 10 nA through four pfet_01v8 replicas
+  (W 20 um, L 0.5 um, explicit junction areas) whose p+ / n-well junction is
+  forward biased by that current. An lvt PMOS diode in series with the
+  replica cancels the Vgs of the flipped follower that drives ``vpb``
+  (M37 and M38, with the lvt NMOS M39 of W 40 um, L 0.15 um, ten in
+  parallel, as its shunt), so ``vpb`` sits a junction drop below vdd and
+  can both sink and source. A g5v0d10v5 device
+  limits the follower's current, and a weak lvt pull-up (M41, about 0.1 uA)
+  keeps the node from floating up.
+- ``vnb`` is built the same way on an n+ / p-well replica (four nfet_01v8,
+  W 20 um, L 0.5 um) with a matched lvt diode and an lvt NMOS follower
+  (M45, W 12.6 um, L 2 um). The follower's drain is fed from vdd through an
+  lvt PMOS limiter (M46, about 0.3 uA), and a pull-down (M47, about
+  0.25 uA) holds the node when the wells draw nothing.
+- Both nodes are decoupled by a 30 um by 30 um MIM capacitor (C2, C3),
+  because the clock kicks a well node by about 100 mV through 10 kohm.
+  Both levels fall as the die warms. The design review's cases H1 to H5
+  give the reasons for these choices.
 - The ramp current is set by the series stack. A stack of five 6 um units
   gave 5.55 nA at the ramp. We lengthened the stack's units to 6.5 um, which
   gives 5.15 nA and 2.00 mV a step at typical.
@@ -113,7 +129,6 @@ Ramp current (nA)                          5.15      5.01      5.33
 Step size, LSB (mV)                        2.00      1.73      2.35
 Ramp after 288 steps (V)                   0.575     0.497     0.675
 Ramp-side comparator input at the end (V)  0.857     0.781     0.954
-vdd - vpb (mV)                             298       323       270
 iramp node (V)                             0.94      0.69      1.22
 =========================================  ========  ========  ========
 

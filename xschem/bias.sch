@@ -411,8 +411,6 @@ C {lab_pin.sym} 1260 -270 0 1 {name=l108 lab=floor}
 C {lab_pin.sym} 1260 -300 0 1 {name=l109 lab=vss}
 T {mirror units 2/6: long for matching and output resistance; every output is whole units} 0 -800 0 0 0.2 0.2 {}
 T {icol: four units, 0.5 uA column load} 620 -800 0 0 0.2 0.2 {}
-T {vpb sink: four units, 0.5 uA through R1} 1240 -800 0 0 0.2 0.2 {}
-T {R1 L sets the well bias drop: 0.49 mV/um, 600 um gives vdd - 0.30 V} 1860 -800 0 0 0.2 0.2 {}
 T {iramp: five units in series, L 6.5, about 21 nA} 0 -580 0 0 0.2 0.2 {}
 T {floor bias: five units in series feed the PMOS mirror, about 22 nA} 0 -380 0 0 0.2 0.2 {}
 T {replica 1/0.5 on vdd: the floor sits a fixed Vgs difference below vdd} 1060 -380 0 0 0.2 0.2 {}
