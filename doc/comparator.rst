@@ -146,7 +146,9 @@ below that level, and q comes right at about 30 ns. With 16 feedback units
 the winning node still stays near 0.4 V at slow, below the done detector's
 threshold, so there the evaluation runs on to the end of the half period
 with the input gates' current flowing. 24 units lift it to 0.75 V and stop
-cleanly, but slow the middle of the range (below).
+cleanly, but slow the middle of the range (below). At typical and
+cm = vdd the winning node returns to vdd and ``run`` falls about 10 ns after
+the clock edge (a run of the resolution deck with the inner nodes saved).
 
 Slow corner, middle of the range
 --------------------------------
