@@ -7,8 +7,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONTROLLER := $(BUILD)/controller/controller.so
 PYTHON ?= python3
+JOBS ?= 3
 
-.PHONY: all netlists controller conversion test clean
+.PHONY: all netlists controller conversion test crossings clean
 
 all: netlists controller
 
@@ -33,6 +34,20 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# CROSSINGS
+# outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/
+CROSSING_CORNERS := ss_cold_rc_low,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSINGS_RESOLUTION := signoff sim signoff/records/crossings.toml resolution \
+	--corner $(CROSSING_CORNERS) --at cm_frac=0,0.5,1.0
+CROSSINGS_BLOCKS := signoff sim signoff/records/crossings.toml wells ramp pixel --corner $(CROSSING_CORNERS)
+
+crossings: all
+	-$(CROSSINGS_RESOLUTION) -j $(JOBS) --out $(BUILD)/crossings/resolution
+	-$(CROSSINGS_BLOCKS) -j $(JOBS) --out $(BUILD)/crossings/blocks
+	$(PYTHON) -m naha_column.crossings signoff/records/crossings.toml doc/crossings.rst \
+		$(BUILD)/crossings/resolution $(BUILD)/crossings/blocks \
+		--command "$(CROSSINGS_RESOLUTION); $(CROSSINGS_BLOCKS)"
 
 # CONTROLLER
 # vlnggen names its library after the first .v source and skips .sv names,
