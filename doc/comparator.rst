@@ -133,7 +133,22 @@ figures below are from ``signoff sim signoff/column.toml resolution`` on the
 schematic with nominal devices, at a 0.1 ns step ceiling, for the sizes in
 the table above unless a column says otherwise.
 
-RESOLUTION_TABLE
+=========  =========  =========  =========  =================
+cm         tt (ns)    slow (ns)  fast (ns)  slow, first cut
+                                            of this design
+=========  =========  =========  =========  =================
+0 V        8.6        29.7       4.2        37.6
+0.25 vdd   12.6       71.9       4.6        81.4
+0.30 vdd   16.3
+0.35 vdd   21.6       154.7      5.2        165.5
+0.40 vdd   26.3
+0.5 vdd    26.8       miss       5.9        miss
+0.75 vdd   11.7       47.6       4.8        55.0
+1.0 vdd    8.3        29.1       3.9        miss
+=========  =========  =========  =========  =================
+
+The last column is the same design with the readers of x and y on ``vpb``
+and an 8 um C0. Blank cells were not run.
 
 "miss" is a decision of the wrong sign or none within the 200 ns half
 period, which the bench reads as 400 ns.
