@@ -9,9 +9,9 @@ CONTROLLER := $(BUILD)/controller/controller.so
 PYTHON ?= python3
 JOBS ?= 3
 
-.PHONY: all netlists controller conversion test crossings clean
+.PHONY: all netlists controller layouts pictures conversion test crossings clean
 
-all: netlists controller
+all: netlists controller layouts
 
 # LEAF NETLISTS
 # xschem exits 1 without a netlist when HOME has no .xschem folder
@@ -21,6 +21,28 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(@D)/$*.log; exit 1; }
+
+# LAYOUTS
+# Magic runs each script in build/layout, where it writes CELL.gds.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := $(BUILD)/layout/level_shifter.gds $(BUILD)/layout/coupling.gds
+
+layouts: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) >$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no layout for $*"; cat $(@D)/$*.log; exit 1; }
+
+# LAYOUT PICTURES
+# committed in doc/ for the datasheet
+PICTURE_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+pictures: doc/layout_level_shifter.png doc/layout_coupling.png
+
+doc/layout_%.png: $(BUILD)/layout/%.gds layout/picture.py
+	$(PICTURE_PYTHON) layout/picture.py $< $@
 
 # MAIN JOB
 # one conversion run at the typical corner: three flash levels, codes printed

@@ -55,15 +55,11 @@ xshifter q qb shifted shiftedb vdd18 vss level_shifter
 xload shifted vss vss vdd18 vdd18 decision sky130_fd_sc_hd__inv_1
 
 * ESTIMATED WIRE LOADS, AS IN THE COLUMN
-cw_inp inp vss 2f
-cw_inn inn vss 2f
 cw_q q vss 2f
 cw_qb qb vss 2f
 cw_clock clock vss 4f
 cw_enable enable vss 3f
 cw_clamp clamp vss 4f
-cw_shifted shifted vss 2f
-cw_shiftedb shiftedb vss 2f
 
 .save clock q qb expect inp inn
 .tran 0.1n {tend}

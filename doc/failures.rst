@@ -74,6 +74,19 @@ Controller
   operating point. The deck sets .ic v(ramp)=0, and the column benches keep
   rst_n low over the first clock edges.
 
+Coupling network layout
+-----------------------
+
+- The first layout placed all eight MIM units the same way round in the row
+  A B B A B A A B. The centroids matched, but each unit's top-plate and
+  bottom-plate contacts sit off centre, so C1 and C2 met their neighbours
+  and buses differently. Extracted, the column side coupled 2.0 fF into
+  inn against 1.6 fF from the ramp into inp, and the differential gains
+  differed by 0.060 % at typical (0.054 % at slow). The B units are now
+  turned through 180 degrees and both top-plate buses run equally far past
+  each end of the row, so the array is point symmetric about its centre
+  and the difference is 0.0007 %.
+
 Comparator
 ----------
 

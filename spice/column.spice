@@ -27,14 +27,11 @@ xshifter q qb shifted shiftedb vdd18 vss level_shifter
 xoutinv shifted vss vss vdd18 vdd18 decision sky130_fd_sc_hd__inv_1
 
 * ESTIMATED WIRE LOADS
+* none on inp, inn, shifted and shiftedb, which the drawn blocks carry when extracted
 cw_col col vss 5f
 cw_ramp ramp vss 5f
-cw_inp inp vss 2f
-cw_inn inn vss 2f
 cw_q q vss 2f
 cw_qb qb vss 2f
-cw_shifted shifted vss 2f
-cw_shiftedb shiftedb vss 2f
 cw_clamp clamp vss 4f
 cw_reset ramp_reset vss 3f
 cw_enable enable vss 3f

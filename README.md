@@ -82,8 +82,8 @@ make test           # builds everything, runs pytest and `signoff run` on every 
 signoff/pending.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and
-d_cosim, xschem, Verilator, Icarus Verilog, Python 3.11 with numpy, scipy and
-pytest, and `signoff`, the project's sign-off command. `signoff run` ends with
+d_cosim, xschem, Magic, Verilator, Icarus Verilog, Python 3.11 with numpy,
+scipy and pytest, and `signoff`, the project's sign-off command. `signoff run` ends with
 a verdict line, and only `SIGNOFF PASS` on its last line is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 The SKY130 kit is read from `$PDK_ROOT/sky130A`.
@@ -94,6 +94,7 @@ The SKY130 kit is read from `$PDK_ROOT/sky130A`.
 |---|---|
 | xschem/ | leaf schematics: pixel3t, bias, ramp_gen, coupling, comparator, level_shifter |
 | spice/ | column.spice, the column above the leaves |
+| layout/ | Magic Tcl scripts of the drawn blocks (level shifter, coupling network) and the picture script |
 | rtl/ | controller and its d_cosim wrapper |
 | benches/ | ngspice decks |
 | naha_column/ | Python measurements (product code) |
