@@ -22,10 +22,17 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(@D)/$*.log; exit 1; }
 
+# The comparator's layout is compared with its netlist less the estimated wire and
+# drain loads, which the extraction replaces.
+netlists: $(BUILD)/netlist/comparator_drawn.spice
+
+$(BUILD)/netlist/comparator_drawn.spice: $(BUILD)/netlist/comparator.spice
+	sed '/^C[0-9]* /d' $< >$@
+
 # LAYOUTS
 # Magic runs each script in build/layout, where it writes CELL.gds.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUTS := $(BUILD)/layout/level_shifter.gds $(BUILD)/layout/coupling.gds
+LAYOUTS := $(BUILD)/layout/level_shifter.gds $(BUILD)/layout/coupling.gds $(BUILD)/layout/comparator.gds
 
 layouts: $(LAYOUTS)
 

@@ -1,0 +1,473 @@
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc via {type x y} {
+    array set size {viali 0.17 via1 0.26 via2 0.28 via3 0.32}
+    array set below {viali locali via1 metal1 via2 metal2 via3 metal3}
+    array set above {viali metal1 via1 metal2 via2 metal3 via3 metal4}
+    set half [expr {$size($type) / 2.0}]
+    set pad [expr {$half + 0.06}]
+    if {$type ne "viali"} {
+        rect $below($type) [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] [expr {$y + $pad}]
+    }
+    set side [expr {$type eq "viali" ? $half + 0.03 : $half}]
+    rect $above($type) [expr {$x - $side}] [expr {$y - $pad}] [expr {$x + $side}] [expr {$y + $pad}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+load comparator -silent
+
+# CELLS
+# Each row is two mirrored halves about x = 0, listed from the centre outwards.
+# Places marked d hold fill cells. They are meant for dummy NAND2 units, which LVS
+# will accept only once the schematic has them too.
+set site 0.46
+set height 2.72
+array set width {nand2_1 1.38 nand2_4 4.14 fill_1 0.46 tap_1 0.46}
+array set pins {
+    nand2_1 {B 0.225 Y 0.685 A 1.145}
+    nand2_4 {B 0.235 Y 2.075 A 3.455}
+}
+set half_width [expr {11 * 1.38}]
+set tap_column 0.92
+
+# input units: I1 (x) and I2 (y) in the order A B B A A B | B A A B B A
+# feedback units: I3 (x) and I4 (y), A B B A A B B A in row 1 and B A A B B A A B in row 2
+set rows {
+    {0 0 {
+        {xi2_0 xi1_0 xi1_1 xi2_1 xi2_2 xi1_2 d d d d d}
+        {xi2_3 xi1_3 xi1_4 xi2_4 xi2_5 xi1_5 d d d d d}}}
+    {1 1 {
+        {xi3_0 xi4_0 xi4_1 xi3_1 xi3_2 xi4_2 xi4_3 xi3_3 xd2 xb1 d}
+        {xi3_4 xi4_4 xi4_5 xi3_5 xi3_6 xi4_6 xi4_7 xi3_7 xd3 xb2 d}}}
+    {2 0 {
+        {xi4_8 xi3_8 xi3_9 xi4_9 xi4_10 xi3_10 xi3_11 xi4_11 d xd1a d}
+        {xi4_12 xi3_12 xi3_13 xi4_13 xi4_14 xi3_14 xi3_15 xi4_15 d xd1b d}}}
+    {3 1 {
+        {xg4 xg3 xg2 xg1 xs2 xs1 xd5 xd4 xi5 xb3 d}
+        {xg5 xl1 xl2 xl3 xl4 xi6 xb4}}}
+}
+
+# nets on A B Y of every cell, from the schematic
+array set nets {
+    xi1 {inp ck x}   xi2 {inn ck y}   xi3 {ck_late y x}   xi4 {ck_late x y}
+    xb1 {vdd x xb}   xb2 {vdd y yb}   xb3 {vdd xb xset}   xb4 {vdd yb yset}
+    xi5 {xset qb q}  xi6 {yset q qb}
+    xd1a {x y same}  xd1b {y x same}  xd2 {x same xhighb}  xd3 {y same yhighb}
+    xd4 {xhighb yhighb differ}  xd5 {differ differ setb}
+    xs1 {setb run stop}  xs2 {clockb stop run}
+    xg1 {clock clock clockb}  xg2 {clockb enable gated}  xg3 {gated gated evaluate}
+    xg4 {evaluate run ckb}  xg5 {ckb ckb ck}
+    xl1 {ck ck delayb}  xl2 {delayb delayb delayed}  xl3 {ck delayed lateb}  xl4 {lateb lateb ck_late}
+}
+set wide {xg5 xl4}
+
+# placed pins: net -> list of {x y row}
+array set reach {}
+set dummies 0
+
+proc place {cell name x0 y0 mirror flip} {
+    global width height
+    set w $width($cell)
+    set orient [expr {$mirror ? ($flip ? "180" : "h") : ($flip ? "v" : "0")}]
+    set px [expr {$mirror ? $x0 + $w : $x0}]
+    set py [expr {$flip ? $y0 + $height : $y0}]
+    getcell sky130_fd_sc_hd__$cell $orient child 0 0 parent ${px}um ${py}um
+    identify $name
+}
+
+proc cell_x {x0 w offset mirror} {
+    return [expr {$mirror ? $x0 + $w - $offset : $x0 + $offset}]
+}
+
+proc cell_y {y0 offset flip} {
+    global height
+    return [expr {$flip ? $y0 + $height - $offset : $y0 + $offset}]
+}
+
+foreach row $rows {
+    lassign $row index flip halves
+    set y0 [expr {$index * $height}]
+    foreach side {1 -1} list $halves {
+        set mirror [expr {$side < 0}]
+        set x [expr {$tap_column / 2.0}]
+        foreach name $list {
+            if {$name eq "d"} {
+                set x0 [expr {$side > 0 ? $x : -$x - 1.38}]
+                for {set k 0} {$k < 3} {incr k} {
+                    place fill_1 xfill_[incr dummies] [expr {$x0 + $k * $site}] $y0 0 $flip
+                }
+                set x [expr {$x + 1.38}]
+                continue
+            } elseif {$name in $wide} {
+                set cell nand2_4
+            } else {
+                set cell nand2_1
+            }
+            set w $width($cell)
+            set x0 [expr {$side > 0 ? $x : -$x - $w}]
+            place $cell $name $x0 $y0 $mirror $flip
+            set kind [regsub {_[0-9]+$} $name ""]
+            foreach {pinname offset} $pins($cell) {
+                set net [lindex $nets($kind) [lsearch {A B Y} $pinname]]
+                lappend reach($net) [list [cell_x $x0 $w $offset $mirror] [cell_y $y0 1.19 $flip] $index]
+            }
+            set x [expr {$x + $w}]
+        }
+    }
+}
+
+# WELL TAPS
+# Two kit tap_1 cells at the centre and at both ends of every row. The inner one's
+# n-tap goes to a vpb strip in metal2. The p-taps of rows 0 and 3 join the vss rail in
+# local interconnect, and in the isolated p-well of rows 1 and 2 the outer one's
+# p-tap goes to a vnb strip. tapvgnd_1 would do the former, but its own metal1 pad
+# is under the minimum area.
+set edge [expr {$tap_column / 2.0 + $half_width}]
+set columns [list [expr {-$edge - $tap_column}] [expr {-$tap_column / 2.0}] $edge]
+set top [expr {4 * $height}]
+foreach row $rows {
+    lassign $row index flip
+    set y0 [expr {$index * $height}]
+    foreach x0 $columns {
+        foreach dx [list 0 $site] {
+            place tap_1 xtap_[incr dummies] [expr {$x0 + $dx}] $y0 0 $flip
+        }
+        set y [cell_y $y0 1.95 $flip]
+        via viali [expr {$x0 + 0.23}] $y
+        via via1 [expr {$x0 + 0.23}] $y
+        if {$index in {1 2}} {
+            set y [cell_y $y0 0.62 $flip]
+            via viali [expr {$x0 + 0.69}] $y
+            via via1 [expr {$x0 + 0.69}] $y
+        } else {
+            rect locali [expr {$x0 + 0.085}] [cell_y $y0 0.05 $flip] [expr {$x0 + 0.835}] [cell_y $y0 0.3 $flip]
+        }
+    }
+}
+foreach x0 $columns {
+    rect metal2 [expr {$x0 + 0.13}] 1.5 [expr {$x0 + 0.33}] [expr {$top - 1.5}]
+    rect metal2 [expr {$x0 + 0.59}] [expr {$height + 0.3}] [expr {$x0 + 0.79}] [expr {3 * $height - 0.3}]
+}
+
+# DEEP N-WELL
+# Rows 1 and 2 share one isolated p-well. The n-wells of rows 0 and 1 and of rows 2
+# and 3 close it above and below, and a ring closes the ends.
+set outer [expr {$edge + $tap_column}]
+set ring 2.0
+set dnwell_right [expr {$outer + 1.3}]
+rect dnwell [expr {-$dnwell_right}] $height $dnwell_right [expr {3 * $height}]
+rect nwell [expr {-$outer - $ring}] [expr {$height - 0.7}] [expr {$outer + $ring}] [expr {$height + 1.3}]
+rect nwell [expr {-$outer - $ring}] [expr {3 * $height - 1.3}] [expr {$outer + $ring}] [expr {3 * $height + 0.7}]
+foreach side {1 -1} {
+    rect nwell [expr {$side * $outer}] [expr {$height - 0.7}] [expr {$side * ($outer + $ring)}] [expr {3 * $height + 0.7}]
+}
+
+# ROUTES
+# In rows 0 to 2 every net has a place: a metal3 track (t0 to t3, one per 0.62 um) or
+# a metal1 line under or over the pins (low, high), or the vdd rail. Row 3 takes its
+# nets to tracks in a channel above it. Each pin carries an mcon and, for metal3, a
+# via1 and a metal2 stub to its track. Tracks are 0.34 um wide, so that their vias
+# keep the enclosure without pads that would reach the next track.
+set track_pitch 0.66
+array set place {
+    0,ck low     0,inp t0     0,x t1       0,y t2       0,inn t3
+    1,ck_late t0 1,xb t0      1,yb t0      1,x t1       1,y t2
+    1,xhighb t3  1,yhighb t3  1,same low   1,vdd rail
+    2,ck_late t0 2,x t1       2,y t2       2,same t3
+    3,vdd rail
+}
+
+proc row_y {row offset} {
+    global height
+    return [cell_y [expr {$row * $height}] $offset [expr {$row % 2}]]
+}
+
+proc track_y {row index} {
+    global track_pitch
+    return [row_y $row [expr {0.33 + $index * $track_pitch}]]
+}
+
+# via2 and via3 with their pads drawn along the track, so tracks keep their spacing
+proc track_via {type x y} {
+    if {$type eq "via2"} {
+        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.2}]
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    } else {
+        rect metal3 [expr {$x - 0.22}] [expr {$y - 0.17}] [expr {$x + 0.22}] [expr {$y + 0.17}]
+        rect metal4 [expr {$x - 0.17}] [expr {$y - 0.22}] [expr {$x + 0.17}] [expr {$y + 0.22}]
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }
+}
+
+# metal4 risers between rows: net -> list of {x row} landings
+array set risers [list \
+    x [list [list -0.4 0] [list -0.4 1] [list -0.4 2]] \
+    y [list [list 0.4 0] [list 0.4 1] [list 0.4 2]] \
+]
+foreach side {-1 1} {
+    set slot_centre [expr {$tap_column / 2.0 + 0.69}]
+    lappend risers(ck) [list [expr {$side * ($slot_centre + 7 * 1.38)}] 0] [list [expr {$side * ($slot_centre + 7 * 1.38)}] 3]
+    lappend risers(ck_late) [list [expr {$side * 9.6}] 1] [list [expr {$side * 9.6}] 2] [list [expr {$side * 9.6}] 3]
+}
+lappend risers(yb) [list [expr {-($tap_column / 2.0 + 9 * 1.38 + 0.69)}] 1] [list [expr {-($tap_column / 2.0 + 9 * 1.38 + 0.69)}] 3]
+lappend risers(xb) [list [expr {$tap_column / 2.0 + 9 * 1.38 + 0.69}] 1] [list [expr {$tap_column / 2.0 + 9 * 1.38 + 0.69}] 3]
+lappend risers(yhighb) [list [expr {-($tap_column / 2.0 + 8 * 1.38 + 0.69)}] 1] [list [expr {-($tap_column / 2.0 + 8 * 1.38 + 0.69)}] 3]
+lappend risers(xhighb) [list [expr {$tap_column / 2.0 + 8 * 1.38 + 0.69}] 1] [list [expr {$tap_column / 2.0 + 8 * 1.38 + 0.69}] 3]
+
+# ports at the block's edges: net -> side
+set outline [expr {$outer + $ring}]
+array set exits {inp -1 inn 1 clock -1 enable -1 q -1 qb 1}
+
+# segments: row,net -> x range, and pins onto them
+array set span {}
+proc widen {key x} {
+    global span
+    if {![info exists span($key)]} {
+        set span($key) [list $x $x]
+    } else {
+        lassign $span($key) low high
+        set span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+}
+
+foreach net [array names reach] {
+    foreach spot $reach($net) {
+        lassign $spot x y row
+        if {$row == 3} {
+            set where [expr {[info exists place(3,$net)] ? $place(3,$net) : "up"}]
+        } else {
+            set where $place($row,$net)
+        }
+        via viali $x $y
+        switch -glob $where {
+            rail {
+                rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [row_y $row 2.5]
+            }
+            low - high {
+                set line [row_y $row [expr {$where eq "low" ? 0.6 : 1.8}]]
+                rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $line
+                widen $row,$net,$where $x
+            }
+            t* {
+                set ty [track_y $row [string index $where 1]]
+                via via1 $x $y
+                rect metal2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $ty
+                track_via via2 $x $ty
+                widen $row,$net,$where $x
+            }
+            up {
+                via via1 $x $y
+                lappend channel($net) $x
+            }
+        }
+    }
+}
+
+# risers land on their row's place, or on the channel in row 3
+foreach net [array names risers] {
+    set ends {}
+    foreach landing $risers($net) {
+        lassign $landing x row
+        if {$row == 3} {
+            lappend channel($net) $x
+            lappend ends [list $x channel]
+            continue
+        }
+        set where $place($row,$net)
+        widen $row,$net,$where $x
+        if {$where in {low high}} {
+            set ly [row_y $row [expr {$where eq "low" ? 0.6 : 1.8}]]
+            via via1 $x $ly
+            rect metal2 [expr {$x - 0.14}] [expr {$ly - 0.2}] [expr {$x + 0.14}] [expr {$ly + 0.2}]
+            rect metal3 [expr {$x - 0.3}] [expr {$ly - 0.3}] [expr {$x + 0.3}] [expr {$ly + 0.3}]
+            track_via via2 $x $ly
+            track_via via3 $x $ly
+            lappend ends [list $x $ly]
+        } else {
+            set ty [track_y $row [string index $where 1]]
+            track_via via3 $x $ty
+            lappend ends [list $x $ty]
+        }
+    }
+    set risen($net) $ends
+}
+
+foreach net [array names exits] {
+    if {[info exists channel($net)]} {
+        lappend channel($net) [expr {$exits($net) * $outline}]
+    }
+}
+lappend channel(delayb) 3.0
+
+# draw the row segments
+foreach key [array names span] {
+    lassign [split $key ,] row net where
+    if {$key eq "1,same,low"} {
+        continue
+    }
+    lassign $span($key) low high
+    if {$where in {low high}} {
+        set ly [row_y $row [expr {$where eq "low" ? 0.6 : 1.8}]]
+        rect metal1 [expr {$low - 0.1}] [expr {$ly - 0.1}] [expr {$high + 0.1}] [expr {$ly + 0.1}]
+    } else {
+        # a one-pin segment is stretched to the metal3 minimum area
+        set middle [expr {($low + $high) / 2.0}]
+        set low [expr {min($low - 0.2, $middle - 0.36)}]
+        set high [expr {max($high + 0.2, $middle + 0.36)}]
+        set ty [track_y $row [string index $where 1]]
+        rect metal3 $low [expr {$ty - 0.17}] $high [expr {$ty + 0.17}]
+    }
+}
+
+# CHANNEL ABOVE ROW 3
+# Nets are packed onto tracks by their left ends.
+set channel_base [expr {4 * $height + 0.6}]
+set ends_of_tracks {}
+set order {}
+foreach net [array names channel] {
+    set xs [lsort -real $channel($net)]
+    lappend order [list $net [lindex $xs 0] [lindex $xs end]]
+}
+foreach item [lsort -real -index 1 $order] {
+    lassign $item net low high
+    set chosen -1
+    for {set k 0} {$k < [llength $ends_of_tracks]} {incr k} {
+        if {[lindex $ends_of_tracks $k] + 0.8 < $low} {
+            set chosen $k
+            break
+        }
+    }
+    if {$chosen < 0} {
+        set chosen [llength $ends_of_tracks]
+        lappend ends_of_tracks $high
+    } else {
+        lset ends_of_tracks $chosen $high
+    }
+    set ty [expr {$channel_base + $chosen * $track_pitch}]
+    set channel_y($net) $ty
+    rect metal3 [expr {$low - 0.2}] [expr {$ty - 0.17}] [expr {$high + 0.2}] [expr {$ty + 0.17}]
+}
+set channel_top [expr {$channel_base + [llength $ends_of_tracks] * $track_pitch}]
+
+foreach net [array names reach] {
+    foreach spot $reach($net) {
+        lassign $spot x y row
+        if {$row == 3 && ![info exists place(3,$net)]} {
+            rect metal2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $channel_y($net)
+            track_via via2 $x $channel_y($net)
+        }
+    }
+}
+
+# metal4 risers
+foreach net [array names risen] {
+    set ys {}
+    foreach end $risen($net) {
+        lassign $end x y
+        if {$y eq "channel"} {
+            set y $channel_y($net)
+            track_via via3 $x $y
+        }
+        lappend columns_of($net,$x) $y
+    }
+}
+foreach key [array names columns_of] {
+    lassign [split $key ,] net x
+    set ys [lsort -real $columns_of($key)]
+    rect metal4 [expr {$x - 0.17}] [lindex $ys 0] [expr {$x + 0.17}] [lindex $ys end]
+}
+
+# same: a low line at each end of row 1 climbs over the outer dummy to track t3 of row 2
+foreach side {-1 1} {
+    set x [expr {$side * ($tap_column / 2.0 + 10 * 1.38 + 0.69)}]
+    set line [row_y 1 0.6]
+    set ty [track_y 2 3]
+    set inner $x
+    foreach spot $reach(same) {
+        lassign $spot px py row
+        if {$row == 1 && $px * $side > 0 && abs($px) < abs($inner)} {
+            set inner $px
+        }
+    }
+    rect metal1 [expr {min($x, $inner) - 0.1}] [expr {$line - 0.1}] [expr {max($x, $inner) + 0.1}] [expr {$line + 0.1}]
+    via via1 $x $line
+    rect metal2 [expr {$x - 0.14}] $line [expr {$x + 0.14}] $ty
+    track_via via2 $x $ty
+    widen 2,same,t3 $x
+}
+lassign $span(2,same,t3) low high
+set ty [track_y 2 3]
+rect metal3 [expr {$low - 0.2}] [expr {$ty - 0.17}] [expr {$high + 0.2}] [expr {$ty + 0.17}]
+
+# LATE CLOCK DELAY CAPACITOR
+# The 8 x 8 um MIM sits above the channel. Its top plate (delayb) is reached in metal4
+# from the channel, its bottom plate (vss) in metal3 from the right vss strap.
+set capacitor [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 8 l 8]
+set cap_y [expr {$channel_top + 5.0}]
+getcell $capacitor child 0 0 parent 0um ${cap_y}um
+identify xc0
+set x 3.0
+track_via via3 $x $channel_y(delayb)
+rect metal4 [expr {$x - 0.17}] $channel_y(delayb) [expr {$x + 0.17}] $cap_y
+rect metal3 4.5 [expr {$cap_y - 0.5}] [expr {$outer + 0.8}] [expr {$cap_y + 0.5}]
+track_via via2 [expr {$outer + 0.5}] $cap_y
+
+# SUPPLIES
+# vpb and vnb strips meet on metal3 buses under row 0.
+set bus [expr {-0.9}]
+set vnb_y [expr {$bus - 0.7}]
+foreach y [list $bus $vnb_y] {
+    rect metal3 [expr {-$outline}] [expr {$y - 0.17}] $outline [expr {$y + 0.17}]
+}
+foreach x0 $columns {
+    rect metal2 [expr {$x0 + 0.09}] [expr {$bus - 0.2}] [expr {$x0 + 0.37}] 1.5
+    rect metal2 [expr {$x0 + 0.55}] [expr {$vnb_y - 0.2}] [expr {$x0 + 0.83}] [expr {$height + 0.3}]
+    track_via via2 [expr {$x0 + 0.23}] $bus
+    track_via via2 [expr {$x0 + 0.69}] $vnb_y
+}
+
+# vss and vdd straps in metal2 over the ring, the rails run out to them
+foreach side {-1 1} {
+    set xs [expr {$side * ($outer + 0.5)}]
+    set xd [expr {$side * ($outer + 1.3)}]
+    foreach y [list 0 [expr {2 * $height}] [expr {4 * $height}]] {
+        rect metal1 [expr {$side * $outer}] [expr {$y - 0.24}] [expr {$side * ($outer + 0.8)}] [expr {$y + 0.24}]
+        via via1 $xs $y
+    }
+    foreach y [list $height [expr {3 * $height}]] {
+        rect metal1 [expr {$side * $outer}] [expr {$y - 0.24}] [expr {$side * ($outer + 1.6)}] [expr {$y + 0.24}]
+        via via1 $xd $y
+    }
+    rect metal2 [expr {$xs - 0.15}] -0.3 [expr {$xs + 0.15}] [expr {$side > 0 ? $cap_y + 0.3 : 4 * $height + 0.3}]
+    rect metal2 [expr {$xd - 0.15}] [expr {$height - 0.3}] [expr {$xd + 0.15}] [expr {3 * $height + 0.3}]
+}
+
+# PORTS
+set edge_x [expr {$outline - 0.6}]
+set x [lindex $span(0,inp,t0) 0]
+pin inp metal3 [expr {$x - 0.2}] [expr {[track_y 0 0] - 0.17}] [expr {$x + 0.2}] [expr {[track_y 0 0] + 0.17}]
+set x [lindex $span(0,inn,t3) 1]
+pin inn metal3 [expr {$x - 0.2}] [expr {[track_y 0 3] - 0.17}] [expr {$x + 0.2}] [expr {[track_y 0 3] + 0.17}]
+foreach net {clock enable q qb} {
+    set x [expr {$exits($net) * $outline}]
+    set ty $channel_y($net)
+    pin $net metal3 [expr {min($x, $x - $exits($net) * 0.6)}] [expr {$ty - 0.17}] [expr {max($x, $x - $exits($net) * 0.6)}] [expr {$ty + 0.17}]
+}
+pin vpb metal3 [expr {-$outline}] [expr {$bus - 0.17}] [expr {-$edge_x}] [expr {$bus + 0.17}]
+pin vnb metal3 [expr {-$outline}] [expr {$vnb_y - 0.17}] [expr {-$edge_x}] [expr {$vnb_y + 0.17}]
+pin vss metal2 [expr {$outer + 0.35}] 0 [expr {$outer + 0.65}] 0.6
+pin vdd metal2 [expr {$outer + 1.15}] $height [expr {$outer + 1.45}] [expr {$height + 0.6}]
+
+select top cell
+gds write comparator.gds
+quit -noprompt
