@@ -46,7 +46,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 # committed in doc/ for the datasheet
 PICTURE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-pictures: doc/layout_level_shifter.png doc/layout_coupling.png
+pictures: doc/layout_level_shifter.png doc/layout_coupling.png doc/layout_comparator.png
 
 doc/layout_%.png: $(BUILD)/layout/%.gds layout/picture.py
 	$(PICTURE_PYTHON) layout/picture.py $< $@

@@ -25,39 +25,98 @@ proc pin {name layer x1 y1 x2 y2} {
 
 load comparator -silent
 
+# UNIT COUNTS
+# as in the schematic: input and feedback units a side
+set input_units 6
+set feedback_units 16
+
 # CELLS
-# Each row is two mirrored halves about x = 0, listed from the centre outwards.
-# Places marked d hold fill cells. They are meant for dummy NAND2 units, which LVS
-# will accept only once the schematic has them too.
+# Each row is two mirrored halves about x = 0, listed from the centre outwards in
+# slots of 1.38 um. Places marked d hold fill cells.
 set site 0.46
 set height 2.72
+set slot 1.38
 array set width {nand2_1 1.38 nand2_4 4.14 fill_1 0.46 tap_1 0.46}
 array set pins {
     nand2_1 {B 0.225 Y 0.685 A 1.145}
     nand2_4 {B 0.235 Y 2.075 A 3.455}
 }
-set half_width [expr {11 * 1.38}]
 set tap_column 0.92
 
-# input units: I1 (x) and I2 (y) in the order A B B A A B | B A A B B A
-# feedback units: I3 (x) and I4 (y), A B B A A B B A in row 1 and B A A B B A A B in row 2
-set rows {
-    {0 0 {
-        {xi2_0 xi1_0 xi1_1 xi2_1 xi2_2 xi1_2 d d d d d}
-        {xi2_3 xi1_3 xi1_4 xi2_4 xi2_5 xi1_5 d d d d d}}}
-    {1 1 {
-        {xi3_0 xi4_0 xi4_1 xi3_1 xi3_2 xi4_2 xi4_3 xi3_3 xd2 xb1 d}
-        {xi3_4 xi4_4 xi4_5 xi3_5 xi3_6 xi4_6 xi4_7 xi3_7 xd3 xb2 d}}}
-    {2 0 {
-        {xi4_8 xi3_8 xi3_9 xi4_9 xi4_10 xi3_10 xi3_11 xi4_11 d xd1a d}
-        {xi4_12 xi3_12 xi3_13 xi4_13 xi4_14 xi3_14 xi3_15 xi4_15 d xd1b d}}}
-    {3 1 {
-        {xg4 xg3 xg2 xg1 xs2 xs1 xd5 xd4 xi5 xb3 d}
-        {xg5 xl1 xl2 xl3 xl4 xi6 xb4}}}
+# units in the order A B B A A B ..., so that the two kinds alternate in pairs
+proc interleave {first second count start} {
+    upvar $first first_index $second second_index
+    set names {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {($k % 4 == 1 || $k % 4 == 2) == $start} {
+            lappend names x${first}_$first_index
+            incr first_index
+        } else {
+            lappend names x${second}_$second_index
+            incr second_index
+        }
+    }
+    return $names
+}
+
+# input units of I1 (x) and I2 (y) in row 0, feedback units of I3 (x) and I4 (y) in
+# rows 1 and 2, each ended by a dummy unit; readers of x and y beyond the dummies
+set i1 0
+set i2 0
+set i3 0
+set i4 0
+set half_feedback [expr {$feedback_units / 2}]
+set row_halves(0) [list \
+    [concat [interleave i1 i2 $input_units 1] xdi_0] \
+    [concat [interleave i1 i2 $input_units 1] xdi_1]]
+set row_halves(1) [list \
+    [concat [interleave i4 i3 $half_feedback 1] xdf_0 xd2 xb1] \
+    [concat [interleave i4 i3 $half_feedback 1] xdf_1 xd3 xb2]]
+set row_halves(2) [list \
+    [concat [interleave i4 i3 $half_feedback 0] xdf_2 d xd1a] \
+    [concat [interleave i4 i3 $half_feedback 0] xdf_3 d xd1b]]
+set row_halves(3) {
+    {xg4 xg3 xg2 xg1 xs2 xs1 xd5 xd4 xi5 xb3}
+    {xg5 xl1 xl2 xl3 xl4 xi6 xb4}}
+set wide {xg5 xl4}
+
+# every half is filled out to the widest, plus one slot for the riser of ck in
+# row 0 and for the climb of same in rows 1 and 2
+proc slots {names} {
+    global wide
+    set count 0
+    foreach name $names {
+        incr count [expr {$name in $wide ? 3 : 1}]
+    }
+    return $count
+}
+set half_slots [expr {$input_units + 2}]
+foreach index {1 2 3} {
+    foreach list $row_halves($index) {
+        set half_slots [expr {max($half_slots, [slots $list] + ($index < 3))}]
+    }
+}
+set rows {}
+foreach index {0 1 2 3} {
+    set padded {}
+    foreach list $row_halves($index) {
+        while {[slots $list] < $half_slots} {
+            lappend list d
+        }
+        lappend padded $list
+    }
+    lappend rows [list $index [expr {$index % 2}] $padded]
+}
+set half_width [expr {$half_slots * $slot}]
+
+proc slot_x {side index} {
+    global tap_column slot
+    return [expr {$side * ($tap_column / 2.0 + ($index + 0.5) * $slot)}]
 }
 
 # nets on A B Y of every cell, from the schematic
 array set nets {
+    xdi {vdd vdd open}  xdf {vdd vdd open}
     xi1 {inp ck x}   xi2 {inn ck y}   xi3 {ck_late y x}   xi4 {ck_late x y}
     xb1 {vdd x xb}   xb2 {vdd y yb}   xb3 {vdd xb xset}   xb4 {vdd yb yset}
     xi5 {xset qb q}  xi6 {yset q qb}
@@ -68,7 +127,6 @@ array set nets {
     xg4 {evaluate run ckb}  xg5 {ckb ckb ck}
     xl1 {ck ck delayb}  xl2 {delayb delayb delayed}  xl3 {ck delayed lateb}  xl4 {lateb lateb ck_late}
 }
-set wide {xg5 xl4}
 
 # placed pins: net -> list of {x y row}
 array set reach {}
@@ -118,6 +176,9 @@ foreach row $rows {
             set kind [regsub {_[0-9]+$} $name ""]
             foreach {pinname offset} $pins($cell) {
                 set net [lindex $nets($kind) [lsearch {A B Y} $pinname]]
+                if {$net eq "open"} {
+                    continue
+                }
                 lappend reach($net) [list [cell_x $x0 $w $offset $mirror] [cell_y $y0 1.19 $flip] $index]
             }
             set x [expr {$x + $w}]
@@ -179,10 +240,10 @@ foreach side {1 -1} {
 # keep the enclosure without pads that would reach the next track.
 set track_pitch 0.66
 array set place {
-    0,ck low     0,inp t0     0,x t1       0,y t2       0,inn t3
+    0,ck low     0,inp t0     0,x t1       0,y t2       0,inn t3     0,vdd rail
     1,ck_late t0 1,xb t0      1,yb t0      1,x t1       1,y t2
     1,xhighb t3  1,yhighb t3  1,same low   1,vdd rail
-    2,ck_late t0 2,x t1       2,y t2       2,same t3
+    2,ck_late t0 2,x t2       2,y t1       2,same t3    2,vdd rail
     3,vdd rail
 }
 
@@ -215,14 +276,14 @@ array set risers [list \
     y [list [list 0.4 0] [list 0.4 1] [list 0.4 2]] \
 ]
 foreach side {-1 1} {
-    set slot_centre [expr {$tap_column / 2.0 + 0.69}]
-    lappend risers(ck) [list [expr {$side * ($slot_centre + 7 * 1.38)}] 0] [list [expr {$side * ($slot_centre + 7 * 1.38)}] 3]
+    set x [slot_x $side [expr {$input_units + 1}]]
+    lappend risers(ck) [list $x 0] [list $x 3]
     lappend risers(ck_late) [list [expr {$side * 9.6}] 1] [list [expr {$side * 9.6}] 2] [list [expr {$side * 9.6}] 3]
 }
-lappend risers(yb) [list [expr {-($tap_column / 2.0 + 9 * 1.38 + 0.69)}] 1] [list [expr {-($tap_column / 2.0 + 9 * 1.38 + 0.69)}] 3]
-lappend risers(xb) [list [expr {$tap_column / 2.0 + 9 * 1.38 + 0.69}] 1] [list [expr {$tap_column / 2.0 + 9 * 1.38 + 0.69}] 3]
-lappend risers(yhighb) [list [expr {-($tap_column / 2.0 + 8 * 1.38 + 0.69)}] 1] [list [expr {-($tap_column / 2.0 + 8 * 1.38 + 0.69)}] 3]
-lappend risers(xhighb) [list [expr {$tap_column / 2.0 + 8 * 1.38 + 0.69}] 1] [list [expr {$tap_column / 2.0 + 8 * 1.38 + 0.69}] 3]
+foreach {net side index} [list xhighb 1 1 yhighb -1 1 xb 1 2 yb -1 2] {
+    set x [slot_x $side [expr {$half_feedback + $index}]]
+    lappend risers($net) [list $x 1] [list $x 3]
+}
 
 # ports at the block's edges: net -> side
 set outline [expr {$outer + $ring}]
@@ -309,6 +370,16 @@ foreach net [array names exits] {
 }
 lappend channel(delayb) 3.0
 
+# x and y tracks of a row span the same length
+foreach row {0 1 2} {
+    set x_key $row,x,$place($row,x)
+    set y_key $row,y,$place($row,y)
+    lassign $span($x_key) x_low x_high
+    lassign $span($y_key) y_low y_high
+    set span($x_key) [list [expr {min($x_low, -$y_high)}] [expr {max($x_high, -$y_low)}]]
+    set span($y_key) [list [expr {-[lindex $span($x_key) 1]}] [expr {-[lindex $span($x_key) 0]}]]
+}
+
 # draw the row segments
 foreach key [array names span] {
     lassign [split $key ,] row net where
@@ -389,7 +460,7 @@ foreach key [array names columns_of] {
 
 # same: a low line at each end of row 1 climbs over the outer dummy to track t3 of row 2
 foreach side {-1 1} {
-    set x [expr {$side * ($tap_column / 2.0 + 10 * 1.38 + 0.69)}]
+    set x [slot_x $side [expr {$half_feedback + 3}]]
     set line [row_y 1 0.6]
     set ty [track_y 2 3]
     set inner $x

@@ -10,6 +10,8 @@ import sys
 # UNIT COUNTS
 INPUT_UNITS = 6
 FEEDBACK_UNITS = 16
+INPUT_DUMMIES = 2                       # one at each end of the input row
+FEEDBACK_DUMMIES = 4                    # one at each end of both feedback rows
 
 # N-WELL OF THE GATES THAT READ X AND Y
 # On vdd rather than vpb, the weaker PMOS put their threshold below the weak high
@@ -52,6 +54,12 @@ def nand_cells(input_units, feedback_units, reader_nwell):
         cells.append(("feedback gates I3", f"I3_{index}", 1, "ck_late", "y", "x", "vnb", "vpb"))
     for index in range(feedback_units):
         cells.append(("feedback gates I4", f"I4_{index}", 1, "ck_late", "x", "y", "vnb", "vpb"))
+
+    # dummies at the ends of the unit rows in the layout, inputs high and outputs open
+    for index in range(INPUT_DUMMIES):
+        cells.append(("dummies", f"DI_{index}", 1, "vdd", "vdd", f"dummy_i{index}", "vss", "vpb"))
+    for index in range(FEEDBACK_DUMMIES):
+        cells.append(("dummies", f"DF_{index}", 1, "vdd", "vdd", f"dummy_f{index}", "vnb", "vpb"))
 
     # output latch behind two inverting stages
     # The latch gate whose output rises couples back into its input. Fed straight from

@@ -195,124 +195,149 @@ C {sky130_stdcells/nand2_1.sym} 880 940 0 0 {name=xi4_15 VGND=vss VNB=vnb VPB=vp
 C {lab_pin.sym} 820 920 0 0 {name=l130 lab=ck_late}
 C {lab_pin.sym} 820 960 0 0 {name=l131 lab=x}
 C {lab_pin.sym} 940 940 0 1 {name=l132 lab=y}
-T {latch buffers} 1080 -330 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 1140 -260 0 0 {name=xb1 VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {dummies} 1080 -330 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_1.sym} 1140 -260 0 0 {name=xdi_0 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1080 -280 0 0 {name=l133 lab=vdd}
-C {lab_pin.sym} 1080 -240 0 0 {name=l134 lab=x}
-C {lab_pin.sym} 1200 -260 0 1 {name=l135 lab=xb}
-C {sky130_stdcells/nand2_1.sym} 1140 -180 0 0 {name=xb2 VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1080 -240 0 0 {name=l134 lab=vdd}
+C {lab_pin.sym} 1200 -260 0 1 {name=l135 lab=dummy_i0}
+C {sky130_stdcells/nand2_1.sym} 1140 -180 0 0 {name=xdi_1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1080 -200 0 0 {name=l136 lab=vdd}
-C {lab_pin.sym} 1080 -160 0 0 {name=l137 lab=y}
-C {lab_pin.sym} 1200 -180 0 1 {name=l138 lab=yb}
-C {sky130_stdcells/nand2_1.sym} 1140 -100 0 0 {name=xb3 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1080 -160 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} 1200 -180 0 1 {name=l138 lab=dummy_i1}
+C {sky130_stdcells/nand2_1.sym} 1140 -100 0 0 {name=xdf_0 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1080 -120 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 1080 -80 0 0 {name=l140 lab=xb}
-C {lab_pin.sym} 1200 -100 0 1 {name=l141 lab=xset}
-C {sky130_stdcells/nand2_1.sym} 1140 -20 0 0 {name=xb4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1080 -80 0 0 {name=l140 lab=vdd}
+C {lab_pin.sym} 1200 -100 0 1 {name=l141 lab=dummy_f0}
+C {sky130_stdcells/nand2_1.sym} 1140 -20 0 0 {name=xdf_1 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1080 -40 0 0 {name=l142 lab=vdd}
-C {lab_pin.sym} 1080 0 0 0 {name=l143 lab=yb}
-C {lab_pin.sym} 1200 -20 0 1 {name=l144 lab=yset}
-T {output latch} 1340 -330 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 1400 -260 0 0 {name=xi5 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1340 -280 0 0 {name=l145 lab=xset}
-C {lab_pin.sym} 1340 -240 0 0 {name=l146 lab=qb}
-C {lab_pin.sym} 1460 -260 0 1 {name=l147 lab=q}
-C {sky130_stdcells/nand2_1.sym} 1400 -180 0 0 {name=xi6 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1340 -200 0 0 {name=l148 lab=yset}
-C {lab_pin.sym} 1340 -160 0 0 {name=l149 lab=q}
-C {lab_pin.sym} 1460 -180 0 1 {name=l150 lab=qb}
-T {done detector} 1600 -330 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 1660 -260 0 0 {name=xd1a VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1600 -280 0 0 {name=l151 lab=x}
-C {lab_pin.sym} 1600 -240 0 0 {name=l152 lab=y}
-C {lab_pin.sym} 1720 -260 0 1 {name=l153 lab=same}
-C {sky130_stdcells/nand2_1.sym} 1660 -180 0 0 {name=xd1b VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1600 -200 0 0 {name=l154 lab=y}
-C {lab_pin.sym} 1600 -160 0 0 {name=l155 lab=x}
-C {lab_pin.sym} 1720 -180 0 1 {name=l156 lab=same}
-C {sky130_stdcells/nand2_1.sym} 1660 -100 0 0 {name=xd2 VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1600 -120 0 0 {name=l157 lab=x}
-C {lab_pin.sym} 1600 -80 0 0 {name=l158 lab=same}
-C {lab_pin.sym} 1720 -100 0 1 {name=l159 lab=xhighb}
-C {sky130_stdcells/nand2_1.sym} 1660 -20 0 0 {name=xd3 VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1600 -40 0 0 {name=l160 lab=y}
-C {lab_pin.sym} 1600 0 0 0 {name=l161 lab=same}
-C {lab_pin.sym} 1720 -20 0 1 {name=l162 lab=yhighb}
-C {sky130_stdcells/nand2_1.sym} 1660 60 0 0 {name=xd4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1600 40 0 0 {name=l163 lab=xhighb}
-C {lab_pin.sym} 1600 80 0 0 {name=l164 lab=yhighb}
-C {lab_pin.sym} 1720 60 0 1 {name=l165 lab=differ}
-C {sky130_stdcells/nand2_1.sym} 1660 140 0 0 {name=xd5 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1600 120 0 0 {name=l166 lab=differ}
-C {lab_pin.sym} 1600 160 0 0 {name=l167 lab=differ}
-C {lab_pin.sym} 1720 140 0 1 {name=l168 lab=setb}
-T {stop latch} 1860 -330 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 1920 -260 0 0 {name=xs1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1860 -280 0 0 {name=l169 lab=setb}
-C {lab_pin.sym} 1860 -240 0 0 {name=l170 lab=run}
-C {lab_pin.sym} 1980 -260 0 1 {name=l171 lab=stop}
-C {sky130_stdcells/nand2_1.sym} 1920 -180 0 0 {name=xs2 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1860 -200 0 0 {name=l172 lab=clockb}
-C {lab_pin.sym} 1860 -160 0 0 {name=l173 lab=stop}
-C {lab_pin.sym} 1980 -180 0 1 {name=l174 lab=run}
-T {clock gate} 2120 -330 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 2180 -260 0 0 {name=xg1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2120 -280 0 0 {name=l175 lab=clock}
-C {lab_pin.sym} 2120 -240 0 0 {name=l176 lab=clock}
-C {lab_pin.sym} 2240 -260 0 1 {name=l177 lab=clockb}
-C {sky130_stdcells/nand2_1.sym} 2180 -180 0 0 {name=xg2 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2120 -200 0 0 {name=l178 lab=clockb}
-C {lab_pin.sym} 2120 -160 0 0 {name=l179 lab=enable}
-C {lab_pin.sym} 2240 -180 0 1 {name=l180 lab=gated}
-C {sky130_stdcells/nand2_1.sym} 2180 -100 0 0 {name=xg3 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2120 -120 0 0 {name=l181 lab=gated}
-C {lab_pin.sym} 2120 -80 0 0 {name=l182 lab=gated}
-C {lab_pin.sym} 2240 -100 0 1 {name=l183 lab=evaluate}
-C {sky130_stdcells/nand2_1.sym} 2180 -20 0 0 {name=xg4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2120 -40 0 0 {name=l184 lab=evaluate}
-C {lab_pin.sym} 2120 0 0 0 {name=l185 lab=run}
-C {lab_pin.sym} 2240 -20 0 1 {name=l186 lab=ckb}
-C {sky130_stdcells/nand2_4.sym} 2180 60 0 0 {name=xg5 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2120 40 0 0 {name=l187 lab=ckb}
-C {lab_pin.sym} 2120 80 0 0 {name=l188 lab=ckb}
-C {lab_pin.sym} 2240 60 0 1 {name=l189 lab=ck}
-T {late clock} 2380 -330 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 2440 -260 0 0 {name=xl1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2380 -280 0 0 {name=l190 lab=ck}
-C {lab_pin.sym} 2380 -240 0 0 {name=l191 lab=ck}
-C {lab_pin.sym} 2500 -260 0 1 {name=l192 lab=delayb}
-C {sky130_stdcells/nand2_1.sym} 2440 -180 0 0 {name=xl2 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2380 -200 0 0 {name=l193 lab=delayb}
-C {lab_pin.sym} 2380 -160 0 0 {name=l194 lab=delayb}
-C {lab_pin.sym} 2500 -180 0 1 {name=l195 lab=delayed}
-C {sky130_stdcells/nand2_1.sym} 2440 -100 0 0 {name=xl3 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2380 -120 0 0 {name=l196 lab=ck}
-C {lab_pin.sym} 2380 -80 0 0 {name=l197 lab=delayed}
-C {lab_pin.sym} 2500 -100 0 1 {name=l198 lab=lateb}
-C {sky130_stdcells/nand2_4.sym} 2440 -20 0 0 {name=xl4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2380 -40 0 0 {name=l199 lab=lateb}
-C {lab_pin.sym} 2380 0 0 0 {name=l200 lab=lateb}
-C {lab_pin.sym} 2500 -20 0 1 {name=l201 lab=ck_late}
-T {late clock delay} 2640 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -260 0 0 {name=C0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2700 -290 0 0 {name=l202 lab=delayb}
-C {lab_pin.sym} 2700 -230 0 0 {name=l203 lab=vss}
-T {estimated wire and drain loads} 2900 -330 0 0 0.25 0.25 {}
-C {capa.sym} 2960 -260 0 0 {name=C1 m=1 value=16.2f}
-C {lab_pin.sym} 2960 -290 0 0 {name=l204 lab=x}
-C {lab_pin.sym} 2960 -230 0 0 {name=l205 lab=vss}
-C {capa.sym} 2960 -160 0 0 {name=C2 m=1 value=16.2f}
-C {lab_pin.sym} 2960 -190 0 0 {name=l206 lab=y}
-C {lab_pin.sym} 2960 -130 0 0 {name=l207 lab=vss}
-C {capa.sym} 2960 -60 0 0 {name=C3 m=1 value=10.4f}
-C {lab_pin.sym} 2960 -90 0 0 {name=l208 lab=ck}
-C {lab_pin.sym} 2960 -30 0 0 {name=l209 lab=vss}
-C {capa.sym} 2960 40 0 0 {name=C4 m=1 value=10.4f}
-C {lab_pin.sym} 2960 10 0 0 {name=l210 lab=ck_late}
-C {lab_pin.sym} 2960 70 0 0 {name=l211 lab=vss}
-C {capa.sym} 2960 140 0 0 {name=C5 m=1 value=2.1f}
-C {lab_pin.sym} 2960 110 0 0 {name=l212 lab=q}
-C {lab_pin.sym} 2960 170 0 0 {name=l213 lab=vss}
-C {capa.sym} 2960 240 0 0 {name=C6 m=1 value=2.1f}
-C {lab_pin.sym} 2960 210 0 0 {name=l214 lab=qb}
-C {lab_pin.sym} 2960 270 0 0 {name=l215 lab=vss}
+C {lab_pin.sym} 1080 0 0 0 {name=l143 lab=vdd}
+C {lab_pin.sym} 1200 -20 0 1 {name=l144 lab=dummy_f1}
+C {sky130_stdcells/nand2_1.sym} 1140 60 0 0 {name=xdf_2 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1080 40 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 1080 80 0 0 {name=l146 lab=vdd}
+C {lab_pin.sym} 1200 60 0 1 {name=l147 lab=dummy_f2}
+C {sky130_stdcells/nand2_1.sym} 1140 140 0 0 {name=xdf_3 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1080 120 0 0 {name=l148 lab=vdd}
+C {lab_pin.sym} 1080 160 0 0 {name=l149 lab=vdd}
+C {lab_pin.sym} 1200 140 0 1 {name=l150 lab=dummy_f3}
+T {latch buffers} 1340 -330 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_1.sym} 1400 -260 0 0 {name=xb1 VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 -280 0 0 {name=l151 lab=vdd}
+C {lab_pin.sym} 1340 -240 0 0 {name=l152 lab=x}
+C {lab_pin.sym} 1460 -260 0 1 {name=l153 lab=xb}
+C {sky130_stdcells/nand2_1.sym} 1400 -180 0 0 {name=xb2 VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 -200 0 0 {name=l154 lab=vdd}
+C {lab_pin.sym} 1340 -160 0 0 {name=l155 lab=y}
+C {lab_pin.sym} 1460 -180 0 1 {name=l156 lab=yb}
+C {sky130_stdcells/nand2_1.sym} 1400 -100 0 0 {name=xb3 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 -120 0 0 {name=l157 lab=vdd}
+C {lab_pin.sym} 1340 -80 0 0 {name=l158 lab=xb}
+C {lab_pin.sym} 1460 -100 0 1 {name=l159 lab=xset}
+C {sky130_stdcells/nand2_1.sym} 1400 -20 0 0 {name=xb4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 -40 0 0 {name=l160 lab=vdd}
+C {lab_pin.sym} 1340 0 0 0 {name=l161 lab=yb}
+C {lab_pin.sym} 1460 -20 0 1 {name=l162 lab=yset}
+T {output latch} 1600 -330 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_1.sym} 1660 -260 0 0 {name=xi5 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1600 -280 0 0 {name=l163 lab=xset}
+C {lab_pin.sym} 1600 -240 0 0 {name=l164 lab=qb}
+C {lab_pin.sym} 1720 -260 0 1 {name=l165 lab=q}
+C {sky130_stdcells/nand2_1.sym} 1660 -180 0 0 {name=xi6 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1600 -200 0 0 {name=l166 lab=yset}
+C {lab_pin.sym} 1600 -160 0 0 {name=l167 lab=q}
+C {lab_pin.sym} 1720 -180 0 1 {name=l168 lab=qb}
+T {done detector} 1860 -330 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_1.sym} 1920 -260 0 0 {name=xd1a VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1860 -280 0 0 {name=l169 lab=x}
+C {lab_pin.sym} 1860 -240 0 0 {name=l170 lab=y}
+C {lab_pin.sym} 1980 -260 0 1 {name=l171 lab=same}
+C {sky130_stdcells/nand2_1.sym} 1920 -180 0 0 {name=xd1b VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1860 -200 0 0 {name=l172 lab=y}
+C {lab_pin.sym} 1860 -160 0 0 {name=l173 lab=x}
+C {lab_pin.sym} 1980 -180 0 1 {name=l174 lab=same}
+C {sky130_stdcells/nand2_1.sym} 1920 -100 0 0 {name=xd2 VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1860 -120 0 0 {name=l175 lab=x}
+C {lab_pin.sym} 1860 -80 0 0 {name=l176 lab=same}
+C {lab_pin.sym} 1980 -100 0 1 {name=l177 lab=xhighb}
+C {sky130_stdcells/nand2_1.sym} 1920 -20 0 0 {name=xd3 VGND=vss VNB=vnb VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1860 -40 0 0 {name=l178 lab=y}
+C {lab_pin.sym} 1860 0 0 0 {name=l179 lab=same}
+C {lab_pin.sym} 1980 -20 0 1 {name=l180 lab=yhighb}
+C {sky130_stdcells/nand2_1.sym} 1920 60 0 0 {name=xd4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1860 40 0 0 {name=l181 lab=xhighb}
+C {lab_pin.sym} 1860 80 0 0 {name=l182 lab=yhighb}
+C {lab_pin.sym} 1980 60 0 1 {name=l183 lab=differ}
+C {sky130_stdcells/nand2_1.sym} 1920 140 0 0 {name=xd5 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1860 120 0 0 {name=l184 lab=differ}
+C {lab_pin.sym} 1860 160 0 0 {name=l185 lab=differ}
+C {lab_pin.sym} 1980 140 0 1 {name=l186 lab=setb}
+T {stop latch} 2120 -330 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_1.sym} 2180 -260 0 0 {name=xs1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2120 -280 0 0 {name=l187 lab=setb}
+C {lab_pin.sym} 2120 -240 0 0 {name=l188 lab=run}
+C {lab_pin.sym} 2240 -260 0 1 {name=l189 lab=stop}
+C {sky130_stdcells/nand2_1.sym} 2180 -180 0 0 {name=xs2 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2120 -200 0 0 {name=l190 lab=clockb}
+C {lab_pin.sym} 2120 -160 0 0 {name=l191 lab=stop}
+C {lab_pin.sym} 2240 -180 0 1 {name=l192 lab=run}
+T {clock gate} 2380 -330 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_1.sym} 2440 -260 0 0 {name=xg1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2380 -280 0 0 {name=l193 lab=clock}
+C {lab_pin.sym} 2380 -240 0 0 {name=l194 lab=clock}
+C {lab_pin.sym} 2500 -260 0 1 {name=l195 lab=clockb}
+C {sky130_stdcells/nand2_1.sym} 2440 -180 0 0 {name=xg2 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2380 -200 0 0 {name=l196 lab=clockb}
+C {lab_pin.sym} 2380 -160 0 0 {name=l197 lab=enable}
+C {lab_pin.sym} 2500 -180 0 1 {name=l198 lab=gated}
+C {sky130_stdcells/nand2_1.sym} 2440 -100 0 0 {name=xg3 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2380 -120 0 0 {name=l199 lab=gated}
+C {lab_pin.sym} 2380 -80 0 0 {name=l200 lab=gated}
+C {lab_pin.sym} 2500 -100 0 1 {name=l201 lab=evaluate}
+C {sky130_stdcells/nand2_1.sym} 2440 -20 0 0 {name=xg4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2380 -40 0 0 {name=l202 lab=evaluate}
+C {lab_pin.sym} 2380 0 0 0 {name=l203 lab=run}
+C {lab_pin.sym} 2500 -20 0 1 {name=l204 lab=ckb}
+C {sky130_stdcells/nand2_4.sym} 2440 60 0 0 {name=xg5 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2380 40 0 0 {name=l205 lab=ckb}
+C {lab_pin.sym} 2380 80 0 0 {name=l206 lab=ckb}
+C {lab_pin.sym} 2500 60 0 1 {name=l207 lab=ck}
+T {late clock} 2640 -330 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_1.sym} 2700 -260 0 0 {name=xl1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2640 -280 0 0 {name=l208 lab=ck}
+C {lab_pin.sym} 2640 -240 0 0 {name=l209 lab=ck}
+C {lab_pin.sym} 2760 -260 0 1 {name=l210 lab=delayb}
+C {sky130_stdcells/nand2_1.sym} 2700 -180 0 0 {name=xl2 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2640 -200 0 0 {name=l211 lab=delayb}
+C {lab_pin.sym} 2640 -160 0 0 {name=l212 lab=delayb}
+C {lab_pin.sym} 2760 -180 0 1 {name=l213 lab=delayed}
+C {sky130_stdcells/nand2_1.sym} 2700 -100 0 0 {name=xl3 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2640 -120 0 0 {name=l214 lab=ck}
+C {lab_pin.sym} 2640 -80 0 0 {name=l215 lab=delayed}
+C {lab_pin.sym} 2760 -100 0 1 {name=l216 lab=lateb}
+C {sky130_stdcells/nand2_4.sym} 2700 -20 0 0 {name=xl4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2640 -40 0 0 {name=l217 lab=lateb}
+C {lab_pin.sym} 2640 0 0 0 {name=l218 lab=lateb}
+C {lab_pin.sym} 2760 -20 0 1 {name=l219 lab=ck_late}
+T {late clock delay} 2900 -330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 -260 0 0 {name=C0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2960 -290 0 0 {name=l220 lab=delayb}
+C {lab_pin.sym} 2960 -230 0 0 {name=l221 lab=vss}
+T {estimated wire and drain loads} 3160 -330 0 0 0.25 0.25 {}
+C {capa.sym} 3220 -260 0 0 {name=C1 m=1 value=16.2f}
+C {lab_pin.sym} 3220 -290 0 0 {name=l222 lab=x}
+C {lab_pin.sym} 3220 -230 0 0 {name=l223 lab=vss}
+C {capa.sym} 3220 -160 0 0 {name=C2 m=1 value=16.2f}
+C {lab_pin.sym} 3220 -190 0 0 {name=l224 lab=y}
+C {lab_pin.sym} 3220 -130 0 0 {name=l225 lab=vss}
+C {capa.sym} 3220 -60 0 0 {name=C3 m=1 value=10.4f}
+C {lab_pin.sym} 3220 -90 0 0 {name=l226 lab=ck}
+C {lab_pin.sym} 3220 -30 0 0 {name=l227 lab=vss}
+C {capa.sym} 3220 40 0 0 {name=C4 m=1 value=10.4f}
+C {lab_pin.sym} 3220 10 0 0 {name=l228 lab=ck_late}
+C {lab_pin.sym} 3220 70 0 0 {name=l229 lab=vss}
+C {capa.sym} 3220 140 0 0 {name=C5 m=1 value=2.1f}
+C {lab_pin.sym} 3220 110 0 0 {name=l230 lab=q}
+C {lab_pin.sym} 3220 170 0 0 {name=l231 lab=vss}
+C {capa.sym} 3220 240 0 0 {name=C6 m=1 value=2.1f}
+C {lab_pin.sym} 3220 210 0 0 {name=l232 lab=qb}
+C {lab_pin.sym} 3220 270 0 0 {name=l233 lab=vss}
