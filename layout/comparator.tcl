@@ -383,7 +383,7 @@ foreach row {0 1 2} {
 # draw the row segments
 foreach key [array names span] {
     lassign [split $key ,] row net where
-    if {$key eq "1,same,low"} {
+    if {$key in {1,same,low 2,same,t3}} {
         continue
     }
     lassign $span($key) low high
@@ -458,22 +458,22 @@ foreach key [array names columns_of] {
     rect metal4 [expr {$x - 0.17}] [lindex $ys 0] [expr {$x + 0.17}] [lindex $ys end]
 }
 
-# same: a low line at each end of row 1 climbs over the outer dummy to track t3 of row 2
+# SAME
+# same crosses the block on track t3 of row 1, which ends over the dummies, and on
+# t3 of row 2. Beside t2, it lies along y in row 1 and x in row 2. The low line of
+# row 1 joins the readers to t3 and to the climbs over the outer fill.
+set climb [slot_x 1 [expr {$half_feedback + 3}]]
+set drop [slot_x 1 $half_feedback]
+set line [row_y 1 0.6]
+rect metal3 [expr {-$drop - 0.2}] [expr {[track_y 1 3] - 0.17}] [expr {$drop + 0.2}] [expr {[track_y 1 3] + 0.17}]
 foreach side {-1 1} {
-    set x [slot_x $side [expr {$half_feedback + 3}]]
-    set line [row_y 1 0.6]
-    set ty [track_y 2 3]
-    set inner $x
-    foreach spot $reach(same) {
-        lassign $spot px py row
-        if {$row == 1 && $px * $side > 0 && abs($px) < abs($inner)} {
-            set inner $px
-        }
+    set x [expr {$side * $climb}]
+    rect metal1 [expr {min($x, $side * $drop) - 0.1}] [expr {$line - 0.1}] [expr {max($x, $side * $drop) + 0.1}] [expr {$line + 0.1}]
+    foreach {xv tv} [list $x [track_y 2 3] [expr {$side * $drop}] [track_y 1 3]] {
+        via via1 $xv $line
+        rect metal2 [expr {$xv - 0.14}] [expr {min($line, $tv)}] [expr {$xv + 0.14}] [expr {max($line, $tv)}]
+        track_via via2 $xv $tv
     }
-    rect metal1 [expr {min($x, $inner) - 0.1}] [expr {$line - 0.1}] [expr {max($x, $inner) + 0.1}] [expr {$line + 0.1}]
-    via via1 $x $line
-    rect metal2 [expr {$x - 0.14}] $line [expr {$x + 0.14}] $ty
-    track_via via2 $x $ty
     widen 2,same,t3 $x
 }
 lassign $span(2,same,t3) low high
