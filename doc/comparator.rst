@@ -72,6 +72,9 @@ clock gate             4 nand2_1,      vss       vpb       ck drives 44 gate inp
                        1 nand2_4
 late clock             3 nand2_1,      vss       vpb       C0 of 4 um by 4 um
                        1 nand2_4
+dummy units            2 nand2_1       vss       vpb       ends of the unit rows in the
+                       4 nand2_1       vnb       vpb       layout, inputs on vdd, outputs
+                                                           open
 =====================  ==============  ========  ========  ================================
 
 The first cut's choices still stand: the input on A, the top of the NMOS

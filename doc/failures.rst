@@ -87,6 +87,25 @@ Coupling network layout
   each end of the row, so the array is point symmetric about its centre
   and the difference is 0.0007 %.
 
+Comparator layout
+-----------------
+
+- The metal4 risers of ``xb``, ``yb``, ``xhighb`` and ``yhighb`` were first
+  placed in the half opposite their drivers. Each net's piece of track t0 or
+  t3 in row 1 then ran across the block from the driver to its riser, over
+  the track of ``ck_late``, and LVS found ``ck_late`` joined with ``xb`` and
+  ``yb`` (45 PMOS in the schematic against 42 in the layout). The risers now
+  sit in the drivers' own halves.
+- A track piece with one pin and one riser at the same place was 0.4 um by
+  0.34 um, under the 0.24 um2 metal3 minimum area (met3.6, four places).
+  Such pieces are now stretched to 0.72 um.
+- ``same`` first crossed the block on a full-length track t3 in row 2,
+  which lay beside ``x`` alone. Extracted, ``x`` carried 51.6 fF and ``y``
+  49.7 fF. Running ``same`` on the low metal1 line of row 1 instead shorted
+  it to ``vnb`` at the centre tap column, whose p-tap contact sits at the
+  same height (LVS). ``same`` now also crosses on t3 of row 1, beside ``y``,
+  and the two nodes differ by 0.6 fF.
+
 Comparator
 ----------
 

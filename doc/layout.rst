@@ -1,19 +1,24 @@
 Layout
 ======
 
-The level shifter and the coupling network are drawn by short Magic Tcl
-scripts in ``layout/``, one for each block. Each script places the kit's
-device generators, paints its own wires and writes ``CELL.gds``.
-``make layouts`` runs both in ``build/layout/``. The pictures below are made
-from those files by ``make pictures`` (``layout/picture.py``, KLayout's
-Python module). The comparator is not drawn yet.
+The level shifter, the coupling network and the comparator are drawn by
+short Magic Tcl scripts in ``layout/``, one for each block. Each script
+places the kit's device generators or standard cells, paints its own wires
+and writes ``CELL.gds``. ``make layouts`` runs them in ``build/layout/``.
 
-Both blocks are extracted with capacitance only. The column configuration
-(``signoff/column.toml``) names their layouts, so every bench of the column
-and of the comparator simulates the extracted netlists in place of the
-schematics. The column netlist carries no estimated wire load on ``inp``,
-``inn``, ``shifted`` and ``shiftedb`` any more, since the extraction covers
-those nets.
+Every block is extracted with capacitance only. The column configuration
+(``signoff/column.toml``) names the three layouts, so every bench of the
+column and of the comparator simulates the extracted netlists in place of
+the schematics. The column netlist carries no estimated wire load on
+``inp``, ``inn``, ``shifted`` and ``shiftedb`` any more, since the
+extraction covers those nets. The comparator is compared in LVS with its
+schematic netlist less the estimated wire and drain loads
+(``build/netlist/comparator_drawn.spice``, made by ``make netlists``),
+because those are ideal capacitors that the extraction replaces.
+
+The pictures are made from the GDS files by ``make pictures``, which runs
+``python3 layout/picture.py build/layout/CELL.gds doc/layout_CELL.png``
+(KLayout's Python module) for each block.
 
 Level shifter
 -------------
@@ -48,12 +53,91 @@ the units' off-centre contacts gave the two sides different cross-coupling,
 and the differential gains differed by 0.060 % (see the design failures
 note).
 
+Comparator
+----------
+
+.. image:: layout_comparator.png
+
+The comparator is four rows of sky130_fd_sc_hd cells, 40.3 um by 29.7 um
+with the 8 um by 8 um MIM capacitor of the late clock above them. Rows 1 and
+3 are flipped, so that rows 0 and 1 share one n-well and rows 2 and 3
+another. Every row is two halves mirrored about the vertical centre line,
+with a column of tap cells at the centre and at each end. The unit counts
+are variables at the top of ``layout/comparator.tcl`` (6 input units and 16
+feedback units a side, as in the schematic), and the rows are laid out from
+them.
+
+============  ==========================================================
+Row           Cells, from the centre outwards in each half
+============  ==========================================================
+0             input units of I1 and I2, a dummy unit
+1             feedback units of I3 and I4, a dummy unit, D2 or D3, B1 or B2
+2             feedback units of I4 and I3, a dummy unit, D1a or D1b
+3             clock gate, stop latch, done detector D4 and D5, latch
+              buffers B3 and B4, output latch, late clock
+============  ==========================================================
+
+Matching:
+
+- The input units are placed in the order A B B A A B from the centre,
+  where A is I2 and B is I1, and the other half is the mirror image. Both
+  centroids lie on the centre line, and every unit has a unit of the same
+  row as a neighbour on both sides.
+- The feedback units follow the same order, starting with I3 in row 1 and
+  with I4 in row 2, so that the two rows form a checkerboard.
+- Each unit row ends in a dummy NAND2 (inputs on ``vdd``, output open), so
+  that the outermost units see a gate of the same kind beside them. The
+  dummies are in the schematic too (DI_0, DI_1, DF_0 to DF_3).
+- The metal3 tracks of ``x`` and ``y`` in each row are given the same span,
+  and their metal4 risers between rows sit at 0.4 um either side of the
+  centre line, so both nodes have the same wire length. Rows 0 and 1 put
+  ``x`` on track t1 and ``y`` on t2, row 2 the other way round, so that each
+  node lies once beside ``same`` on t3.
+
+======  ===============  =====  =====  ====================  ============
+Row     t0               t1     t2     t3                    metal1 line
+======  ===============  =====  =====  ====================  ============
+0       inp              x      y      inn                   ck
+1       ck_late, xb, yb  x      y      same, xhighb, yhighb  same
+2       ck_late          y      x      same
+======  ===============  =====  =====  ====================  ============
+
+Row 3 takes its nets up to a channel of metal3 tracks above it, which also
+carries the ports ``clock``, ``enable``, ``q`` and ``qb`` to the block's
+edges.
+
+Wells:
+
+- Rows 1 and 2 sit in one deep n-well. Their p-well is isolated, closed
+  above and below by the shared n-wells and at the ends by an n-well ring,
+  and tapped to ``vnb`` at the centre and both ends of each row.
+- Every n-well is tapped to ``vpb``, the readers' (B1, B2, D1a, D1b, D2, D3)
+  included. The readers share the feedback rows' deep n-well, which is one
+  node with the n-wells over it, so their n-well can only be on ``vpb``.
+  Readers with their n-well on ``vdd`` would need a deep n-well of their
+  own, at least 6.3 um from this one (dnwell.3).
+- The ``vpb`` and ``vnb`` strips of the tap columns meet on two metal3
+  buses below row 0, which carry the ports.
+
+LVS matched the isolated p-well as its own net (``vnb``) on the first run,
+so no item of it is pending.
+
+Extracted, ``x`` carries 51.7 fF and ``y`` 51.2 fF of wiring. The largest
+difference is ``same``: 4.2 fF to ``x`` against 3.4 fF to ``y``, because
+its track in row 2 reaches past the dummies to the climbs at the ends.
+
+With 24 feedback units a side (the schematic made with ``--feedback-units
+24``) the script draws a block of 1526 um2 that is also clean in DRC and
+matched in LVS. That run was made by hand in ``build/`` and is not part of
+a configuration.
+
 Results
 -------
 
-Figures come from ``signoff run signoff/level_shifter.toml`` and
-``signoff run signoff/coupling.toml`` on the extracted layouts, at the
-specification's three corners.
+Figures come from ``signoff run signoff/level_shifter.toml``,
+``signoff run signoff/coupling.toml`` and ``signoff run
+signoff/comparator.toml`` on the extracted layouts, at the specification's
+three corners.
 
 =====================================  ==========  ========  ========  ========
 Figure                                 Limit       tt        slow      fast
@@ -62,21 +146,36 @@ level shifter delay, worse edge        20 ns       1.61 ns   8.93 ns   0.87 ns
 coupling gain difference (systematic)  0.1 %       0.0007 %  0.0007 %  0.0008 %
 gain difference, sigma of 30 samples   reported    0.0008 %
 column side into inn                   reported    0.45 %    0.40 %    0.50 %
+comparator resolution, 0.75 vdd        160 ns      25.8 ns   88.9 ns   FAST_NS
 =====================================  ==========  ========  ========  ========
 
-Both layouts are clean in DRC and match their schematics in LVS. The level
-shifter has 7.5 fF of extracted wiring and an area of 49.7 um2, the coupling
-network 166 fF and 2332 um2, most of it the bottom plates' capacitance to the
-substrate on ``col`` and ``ramp``. The gain difference is taken between the
-differential gains, each side's gain into a 30 fF load less what it couples
-into the other input. About 3.3 fF between the top plates couples ``inp``
-and ``inn``, which lowers both differential gains alike.
+All three layouts are clean in DRC and match their schematics in LVS. The
+level shifter has 7.5 fF of extracted wiring and an area of 49.7 um2, the
+coupling network 166 fF and 2332 um2, most of it the bottom plates'
+capacitance to the substrate on ``col`` and ``ramp``. The gain difference
+is taken between the differential gains, each side's gain into a 30 fF load
+less what it couples into the other input. About 3.3 fF between the top
+plates couples ``inp`` and ``inn``, which lowers both differential gains
+alike.
+
+The comparator's area is 1198 um2. Its resolution at slow and 0.75 vdd is
+88.9 ns extracted, against 36.9 ns on the schematic with estimated loads in
+the column configuration. The schematic estimates 3 fF of wire on ``x``
+and on ``y`` (16.2 fF with the drains), where the extraction finds about
+51 fF, and 14.4 fF of that lies between the two nodes. Tracks that keep
+``x`` and ``y`` apart in rows 1 and 2 were tried and not kept: they lowered
+that coupling only to 12.0 fF and raised each node's coupling to
+``ck_late`` by 2.4 fF, because most of it lies in the feedback units
+themselves, whose pins on ``x`` and ``y`` are 0.46 um apart.
 
 Checks
 ------
 
 - Each block has a configuration of kind analog with one row on that block
-  alone (``shifter_delay``, ``coupling_match``).
+  alone (``shifter_delay``, ``coupling_match``, ``comparator_resolution``).
 - The coupling configuration holds a planted layout fault: the clamp
   switches wired from the wrong side, so that ``vrst`` reaches the top-plate
   buses. LVS catches it (``inp``, ``inn`` and ``vrst`` shorted).
+- The comparator configuration holds a second one: the deep n-well drawn
+  over row 1 alone, so that the p-well of row 2 is the substrate. LVS
+  catches it (``vnb`` and ``vss`` shorted).

@@ -28,8 +28,11 @@ clipped to 0 to 255. The LSB is 2 mV at the column line and full scale is
 ## Results
 
 All figures come from CI's `signoff run signoff/column.toml` (the run that
-`.ci/run` makes), on the schematic with estimated wire loads. No block is
-drawn yet, so nothing here is extracted, and the model is not built.
+`.ci/run` makes), on the schematic with estimated wire loads, and the model
+is not built. The column configuration now names the drawn comparator, level
+shifter and coupling network, so its benches simulate them extracted. The
+table has not been measured that way yet. The blocks' own figures on their
+extracted layouts are in the layout note.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -63,9 +66,8 @@ Known faults, each listed in signoff/pending with its figure:
   about 0.2 V and 0.6 V or at 1.0 V. The reset level vrst is 0.5 V so that
   conversions at typical and fast run where the comparator works. Slow does
   not convert.
-- The Python model, the controller's self-checking bench and flow, and the
-  layouts of the comparator, level shifter and coupling network are not
-  built yet.
+- The Python model and the controller's self-checking bench and flow are
+  not built yet.
 
 ## Use
 
@@ -94,7 +96,7 @@ The SKY130 kit is read from `$PDK_ROOT/sky130A`.
 |---|---|
 | xschem/ | leaf schematics: pixel3t, bias, ramp_gen, coupling, comparator, level_shifter |
 | spice/ | column.spice, the column above the leaves |
-| layout/ | Magic Tcl scripts of the drawn blocks (level shifter, coupling network) and the picture script |
+| layout/ | Magic Tcl scripts of the drawn blocks (level shifter, coupling network, comparator) and the picture script |
 | rtl/ | controller and its d_cosim wrapper |
 | benches/ | ngspice decks |
 | naha_column/ | Python measurements (product code) |
