@@ -30,6 +30,9 @@ load comparator -silent
 set input_units 6
 set feedback_units 16
 
+# n-well of the gates that read x and y: vpb, or vdd in deep n-wells of their own
+set reader_nwell vpb
+
 # CELLS
 # Each row is two mirrored halves about x = 0, listed from the centre outwards in
 # slots of 1.38 um. Places marked d hold fill cells.
@@ -70,11 +73,20 @@ set row_halves(0) [list \
     [concat [interleave i1 i2 $input_units 1] xdi_0] \
     [concat [interleave i1 i2 $input_units 1] xdi_1]]
 set row_halves(1) [list \
-    [concat [interleave i4 i3 $half_feedback 1] xdf_0 xd2 xb1] \
-    [concat [interleave i4 i3 $half_feedback 1] xdf_1 xd3 xb2]]
+    [concat [interleave i4 i3 $half_feedback 1] xdf_0] \
+    [concat [interleave i4 i3 $half_feedback 1] xdf_1]]
 set row_halves(2) [list \
-    [concat [interleave i4 i3 $half_feedback 0] xdf_2 d xd1a] \
-    [concat [interleave i4 i3 $half_feedback 0] xdf_3 d xd1b]]
+    [concat [interleave i4 i3 $half_feedback 0] xdf_2] \
+    [concat [interleave i4 i3 $half_feedback 0] xdf_3]]
+set readers(1) {{xd2 xb1} {xd3 xb2}}
+set readers(2) {{d xd1a} {d xd1b}}
+if {$reader_nwell eq "vpb"} {
+    foreach index {1 2} {
+        set row_halves($index) [list \
+            [concat [lindex $row_halves($index) 0] [lindex $readers($index) 0]] \
+            [concat [lindex $row_halves($index) 1] [lindex $readers($index) 1]]]
+    }
+}
 set row_halves(3) {
     {xg4 xg3 xg2 xg1 xs2 xs1 xd5 xd4 xi5 xb3}
     {xg5 xl1 xl2 xl3 xl4 xi6 xb4}}
@@ -231,9 +243,71 @@ rect nwell [expr {-$outer - $ring}] [expr {3 * $height - 1.3}] [expr {$outer + $
 foreach side {1 -1} {
     rect nwell [expr {$side * $outer}] [expr {$height - 0.7}] [expr {$side * ($outer + $ring)}] [expr {3 * $height + 0.7}]
 }
+set outline [expr {$outer + $ring}]
+
+# READER POCKETS
+# With their n-well on vdd, the readers sit beyond each end of rows 1 and 2 in a deep
+# n-well of their own, 6.4 um from the other (dnwell.3). Their n-taps join the vdd
+# rails in local interconnect and their p-taps the vnb bus. The rails of rows 1 and 2
+# run out to them.
+set pocket_columns {}
+if {$reader_nwell eq "vdd"} {
+    set pocket_start [expr {$dnwell_right + 6.4}]
+    set pocket_cells [expr {$pocket_start + 1.3 + $tap_column}]
+    set pocket_end [expr {$pocket_cells + 2 * $slot + $tap_column + 1.3}]
+    foreach side {1 -1} {
+        set mirror [expr {$side < 0}]
+        foreach index {1 2} {
+            set y0 [expr {$index * $height}]
+            set flip [expr {$index % 2}]
+            set k 0
+            foreach name [lindex $readers($index) $mirror] {
+                set x0 [expr {$side > 0 ? $pocket_cells + $k * $slot : -$pocket_cells - ($k + 1) * $slot}]
+                incr k
+                if {$name eq "d"} {
+                    for {set j 0} {$j < 3} {incr j} {
+                        place fill_1 xfill_[incr dummies] [expr {$x0 + $j * $site}] $y0 0 $flip
+                    }
+                    continue
+                }
+                place nand2_1 $name $x0 $y0 $mirror $flip
+                set kind [regsub {_[0-9]+$} $name ""]
+                foreach {pinname offset} $pins(nand2_1) {
+                    set net [lindex $nets($kind) [lsearch {A B Y} $pinname]]
+                    lappend reach($net) [list [cell_x $x0 $slot $offset $mirror] [cell_y $y0 1.19 $flip] $index]
+                }
+            }
+            foreach x0 [list [expr {$pocket_cells - $tap_column}] [expr {$pocket_cells + 2 * $slot}]] {
+                set x0 [expr {$side > 0 ? $x0 : -$x0 - $tap_column}]
+                foreach dx [list 0 $site] {
+                    place tap_1 xtap_[incr dummies] [expr {$x0 + $dx}] $y0 0 $flip
+                }
+                rect locali [expr {$x0 + 0.085}] [cell_y $y0 2.4 $flip] [expr {$x0 + 0.835}] [cell_y $y0 2.7 $flip]
+                set y [cell_y $y0 0.62 $flip]
+                via viali [expr {$x0 + 0.69}] $y
+                via via1 [expr {$x0 + 0.69}] $y
+                if {$index == 1} {
+                    lappend pocket_columns $x0
+                }
+            }
+        }
+        set near [expr {$side * $pocket_start}]
+        set far [expr {$side * $pocket_end}]
+        rect dnwell $near $height $far [expr {3 * $height}]
+        foreach y [list [expr {$height - 0.7}] [expr {3 * $height - 1.3}]] {
+            rect nwell [expr {$near - $side * 0.7}] $y [expr {$far + $side * 0.7}] [expr {$y + 2.0}]
+        }
+        rect nwell [expr {$near - $side * 0.7}] [expr {$height - 0.7}] [expr {$near + $side * 1.3}] [expr {3 * $height + 0.7}]
+        rect nwell [expr {$far - $side * 1.3}] [expr {$height - 0.7}] [expr {$far + $side * 0.7}] [expr {3 * $height + 0.7}]
+        foreach y [list $height [expr {2 * $height}] [expr {3 * $height}]] {
+            rect metal1 [expr {$side * $outer}] [expr {$y - 0.24}] [expr {$side * ($pocket_cells - $tap_column)}] [expr {$y + 0.24}]
+        }
+    }
+    set outline [expr {$pocket_end + 0.7}]
+}
 
 # ROUTES
-# In rows 0 to 2 every net has a place: a metal3 track (t0 to t3, one per 0.62 um) or
+# In rows 0 to 2 every net has a place: a metal3 track (t0 to t3, one per 0.66 um) or
 # a metal1 line under or over the pins (low, high), or the vdd rail. Row 3 takes its
 # nets to tracks in a channel above it. Each pin carries an mcon and, for metal3, a
 # via1 and a metal2 stub to its track. Tracks are 0.34 um wide, so that their vias
@@ -245,6 +319,10 @@ array set place {
     1,xhighb t3  1,yhighb t3  1,same low   1,vdd rail
     2,ck_late t0 2,x t2       2,y t1       2,same t3    2,vdd rail
     3,vdd rail
+}
+
+if {$reader_nwell eq "vdd"} {
+    array set place {1,xhighb t0 1,yhighb t0 1,same t3}
 }
 
 proc row_y {row offset} {
@@ -281,12 +359,21 @@ foreach side {-1 1} {
     lappend risers(ck_late) [list [expr {$side * 9.6}] 1] [list [expr {$side * 9.6}] 2] [list [expr {$side * 9.6}] 3]
 }
 foreach {net side index} [list xhighb 1 1 yhighb -1 1 xb 1 2 yb -1 2] {
-    set x [slot_x $side [expr {$half_feedback + $index}]]
+    if {$reader_nwell eq "vpb"} {
+        set x [slot_x $side [expr {$half_feedback + $index}]]
+    } else {
+        set x [expr {$side * ($pocket_cells + ($index - 0.5) * $slot)}]
+    }
     lappend risers($net) [list $x 1] [list $x 3]
+}
+if {$reader_nwell eq "vdd"} {
+    foreach side {-1 1} {
+        set x [expr {$side * ($dnwell_right + 3.2)}]
+        lappend risers(same) [list $x 1] [list $x 2]
+    }
 }
 
 # ports at the block's edges: net -> side
-set outline [expr {$outer + $ring}]
 array set exits {inp -1 inn 1 clock -1 enable -1 q -1 qb 1}
 
 # segments: row,net -> x range, and pins onto them
@@ -383,7 +470,7 @@ foreach row {0 1 2} {
 # draw the row segments
 foreach key [array names span] {
     lassign [split $key ,] row net where
-    if {$key in {1,same,low 2,same,t3}} {
+    if {$reader_nwell eq "vpb" && $key in {1,same,low 2,same,t3}} {
         continue
     }
     lassign $span($key) low high
@@ -462,23 +549,25 @@ foreach key [array names columns_of] {
 # same crosses the block on track t3 of row 1, which ends over the dummies, and on
 # t3 of row 2. Beside t2, it lies along y in row 1 and x in row 2. The low line of
 # row 1 joins the readers to t3 and to the climbs over the outer fill.
-set climb [slot_x 1 [expr {$half_feedback + 3}]]
-set drop [slot_x 1 $half_feedback]
-set line [row_y 1 0.6]
-rect metal3 [expr {-$drop - 0.2}] [expr {[track_y 1 3] - 0.17}] [expr {$drop + 0.2}] [expr {[track_y 1 3] + 0.17}]
-foreach side {-1 1} {
-    set x [expr {$side * $climb}]
-    rect metal1 [expr {min($x, $side * $drop) - 0.1}] [expr {$line - 0.1}] [expr {max($x, $side * $drop) + 0.1}] [expr {$line + 0.1}]
-    foreach {xv tv} [list $x [track_y 2 3] [expr {$side * $drop}] [track_y 1 3]] {
-        via via1 $xv $line
-        rect metal2 [expr {$xv - 0.14}] [expr {min($line, $tv)}] [expr {$xv + 0.14}] [expr {max($line, $tv)}]
-        track_via via2 $xv $tv
+if {$reader_nwell eq "vpb"} {
+    set climb [slot_x 1 [expr {$half_feedback + 3}]]
+    set drop [slot_x 1 $half_feedback]
+    set line [row_y 1 0.6]
+    rect metal3 [expr {-$drop - 0.2}] [expr {[track_y 1 3] - 0.17}] [expr {$drop + 0.2}] [expr {[track_y 1 3] + 0.17}]
+    foreach side {-1 1} {
+        set x [expr {$side * $climb}]
+        rect metal1 [expr {min($x, $side * $drop) - 0.1}] [expr {$line - 0.1}] [expr {max($x, $side * $drop) + 0.1}] [expr {$line + 0.1}]
+        foreach {xv tv} [list $x [track_y 2 3] [expr {$side * $drop}] [track_y 1 3]] {
+            via via1 $xv $line
+            rect metal2 [expr {$xv - 0.14}] [expr {min($line, $tv)}] [expr {$xv + 0.14}] [expr {max($line, $tv)}]
+            track_via via2 $xv $tv
+        }
+        widen 2,same,t3 $x
     }
-    widen 2,same,t3 $x
+    lassign $span(2,same,t3) low high
+    set ty [track_y 2 3]
+    rect metal3 [expr {$low - 0.2}] [expr {$ty - 0.17}] [expr {$high + 0.2}] [expr {$ty + 0.17}]
 }
-lassign $span(2,same,t3) low high
-set ty [track_y 2 3]
-rect metal3 [expr {$low - 0.2}] [expr {$ty - 0.17}] [expr {$high + 0.2}] [expr {$ty + 0.17}]
 
 # LATE CLOCK DELAY CAPACITOR
 # The 8 x 8 um MIM sits above the channel. Its top plate (delayb) is reached in metal4
@@ -499,6 +588,11 @@ set bus [expr {-0.9}]
 set vnb_y [expr {$bus - 0.7}]
 foreach y [list $bus $vnb_y] {
     rect metal3 [expr {-$outline}] [expr {$y - 0.17}] $outline [expr {$y + 0.17}]
+}
+foreach x0 $pocket_columns {
+    rect metal2 [expr {$x0 + 0.59}] [expr {$height + 0.3}] [expr {$x0 + 0.79}] [expr {3 * $height - 0.3}]
+    rect metal2 [expr {$x0 + 0.55}] [expr {$vnb_y - 0.2}] [expr {$x0 + 0.83}] [expr {$height + 0.3}]
+    track_via via2 [expr {$x0 + 0.69}] $vnb_y
 }
 foreach x0 $columns {
     rect metal2 [expr {$x0 + 0.09}] [expr {$bus - 0.2}] [expr {$x0 + 0.37}] 1.5
