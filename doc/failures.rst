@@ -105,6 +105,11 @@ Comparator layout
   it to ``vnb`` at the centre tap column, whose p-tap contact sits at the
   same height (LVS). ``same`` now also crosses on t3 of row 1, beside ``y``,
   and the two nodes differ by 0.6 fF.
+- The first reader pockets had their n-well ring 2 um wide inside the deep
+  n-well's edge, where the feedback rows' ring is 1.3 um inside and 0.7 um
+  outside. The ring covered the pocket's tap columns and the readers'
+  NMOS, and DRC found 13 kinds of error (diff/tap.9, poly.7 and others) and
+  LVS 6 PMOS too few. The pocket ring now has the same placing as the other.
 
 Comparator
 ----------

@@ -114,8 +114,15 @@ Wells:
 - Every n-well is tapped to ``vpb``, the readers' (B1, B2, D1a, D1b, D2, D3)
   included. The readers share the feedback rows' deep n-well, which is one
   node with the n-wells over it, so their n-well can only be on ``vpb``.
-  Readers with their n-well on ``vdd`` would need a deep n-well of their
-  own, at least 6.3 um from this one (dnwell.3).
+  With ``reader_nwell`` set to ``vdd`` at the top of the script, the
+  readers move to a deep n-well of their own beyond each end of rows 1 and
+  2, 6.4 um from the feedback rows' one (dnwell.3 asks 6.3 um), with an
+  n-well ring on ``vdd``, their n-taps joined to the ``vdd`` rails and their
+  p-taps to the ``vnb`` bus. That variant is clean in DRC and matched in LVS
+  against a netlist with the readers' n-well on ``vdd`` (1925 um2), but
+  ``x`` carries 60.1 fF and ``y`` 57.8 fF, 2.8 fF of the difference to
+  ``same``, whose cause is not found yet. It was checked by hand in
+  ``build/`` and is off by default, as in the schematic.
 - The ``vpb`` and ``vnb`` strips of the tap columns meet on two metal3
   buses below row 0, which carry the ports.
 
@@ -127,8 +134,8 @@ difference is ``same``: 4.2 fF to ``x`` against 3.4 fF to ``y``, because
 its track in row 2 reaches past the dummies to the climbs at the ends.
 
 With 24 feedback units a side (the schematic made with ``--feedback-units
-24``) the script draws a block of 1526 um2 that is also clean in DRC and
-matched in LVS. That run was made by hand in ``build/`` and is not part of
+24``) the script draws a block that is also clean in DRC and matched in
+LVS, with the readers' n-well on either net (1526 um2 on ``vpb``). That run was made by hand in ``build/`` and is not part of
 a configuration.
 
 Results
@@ -146,7 +153,7 @@ level shifter delay, worse edge        20 ns       1.61 ns   8.93 ns   0.87 ns
 coupling gain difference (systematic)  0.1 %       0.0007 %  0.0007 %  0.0008 %
 gain difference, sigma of 30 samples   reported    0.0008 %
 column side into inn                   reported    0.45 %    0.40 %    0.50 %
-comparator resolution, 0.75 vdd        160 ns      25.8 ns   88.9 ns   FAST_NS
+comparator resolution, 0.75 vdd        160 ns      25.8 ns   89.0 ns   10.6 ns
 =====================================  ==========  ========  ========  ========
 
 All three layouts are clean in DRC and match their schematics in LVS. The
@@ -158,8 +165,11 @@ less what it couples into the other input. About 3.3 fF between the top
 plates couples ``inp`` and ``inn``, which lowers both differential gains
 alike.
 
-The comparator's area is 1198 um2. Its resolution at slow and 0.75 vdd is
-88.9 ns extracted, against 36.9 ns on the schematic with estimated loads in
+The comparator's area is 1198 um2. Its resolution bench holds the coupling
+network and the level shifter extracted as well, and the bias block, which
+is not drawn, as a schematic, so signoff holds the row to the schematic and
+it stays in signoff/pending although every figure is met. At slow and
+0.75 vdd the resolution is 89.0 ns extracted, against 36.9 ns on the schematic with estimated loads in
 the column configuration. The schematic estimates 3 fF of wire on ``x``
 and on ``y`` (16.2 fF with the drains), where the extraction finds about
 51 fF, and 14.4 fF of that lies between the two nodes. Tracks that keep
