@@ -114,20 +114,22 @@ Wells:
 - Every n-well is tapped to ``vpb``, the readers' (B1, B2, D1a, D1b, D2, D3)
   included. The readers share the feedback rows' deep n-well, which is one
   node with the n-wells over it, so their n-well can only be on ``vpb``.
-  With ``reader_nwell`` set to ``vdd`` at the top of the script, the
-  readers move to a deep n-well of their own beyond each end of rows 1 and
-  2, 6.4 um from the feedback rows' one (dnwell.3 asks 6.3 um), with an
-  n-well ring on ``vdd``, their n-taps joined to the ``vdd`` rails and their
-  p-taps to the ``vnb`` bus. That variant is clean in DRC and matched in LVS
-  against a netlist with the readers' n-well on ``vdd`` (1925 um2), but
-  ``x`` carries 60.1 fF and ``y`` 57.8 fF, 2.8 fF of the difference to
-  ``same``, whose cause is not found yet. It was checked by hand in
-  ``build/`` and is off by default, as in the schematic.
 - The ``vpb`` and ``vnb`` strips of the tap columns meet on two metal3
   buses below row 0, which carry the ports.
 
-LVS matched the isolated p-well as its own net (``vnb``) on the first run,
-so no item of it is pending.
+LVS takes the isolated p-well as a net of its own (``vnb``), and fails when
+the deep n-well stops short of row 2 (the planted fault under Checks), so
+no item of the wells needed a tool row.
+
+With ``reader_nwell`` set to ``vdd`` at the top of the script, the readers
+move to a deep n-well of their own beyond each end of rows 1 and 2, 6.4 um
+from the feedback rows' one (dnwell.3 asks 6.3 um). It has an n-well ring
+on ``vdd``, its n-taps join the ``vdd`` rails and its p-taps the ``vnb``
+bus. That variant is clean in DRC and matched in LVS against a netlist with
+the readers' n-well on ``vdd`` (1925 um2). Its ``x`` carries 60.1 fF and
+``y`` 57.8 fF, because ``same`` couples 7.7 fF into ``x`` against 5.0 fF
+into ``y``, for a cause not found yet. It was checked by hand in ``build/``
+and is off by default, as in the schematic.
 
 Extracted, ``x`` carries 51.7 fF and ``y`` 51.2 fF of wiring. The largest
 difference is ``same``: 4.2 fF to ``x`` against 3.4 fF to ``y``, because
@@ -135,8 +137,8 @@ its track in row 2 reaches past the dummies to the climbs at the ends.
 
 With 24 feedback units a side (the schematic made with ``--feedback-units
 24``) the script draws a block that is also clean in DRC and matched in
-LVS, with the readers' n-well on either net (1526 um2 on ``vpb``). That run was made by hand in ``build/`` and is not part of
-a configuration.
+LVS, with the readers' n-well on either net (1526 um2 on ``vpb``). Those
+runs were made by hand in ``build/`` and are not part of a configuration.
 
 Results
 -------
