@@ -31,7 +31,10 @@ set input_units 6
 set feedback_units 16
 
 # n-well of the gates that read x and y: vpb, or vdd in deep n-wells of their own
-set reader_nwell vpb
+set reader_nwell vdd
+
+# side of the late clock's MIM capacitor in um, as in the schematic
+set delay_cap 4.0
 
 # CELLS
 # Each row is two mirrored halves about x = 0, listed from the centre outwards in
@@ -455,7 +458,8 @@ foreach net [array names exits] {
         lappend channel($net) [expr {$exits($net) * $outline}]
     }
 }
-lappend channel(delayb) 3.0
+set top_plate_x [expr {$delay_cap / 2.0 - 1.0}]
+lappend channel(delayb) $top_plate_x
 
 # x and y tracks of a row span the same length
 foreach row {0 1 2} {
@@ -570,16 +574,16 @@ if {$reader_nwell eq "vpb"} {
 }
 
 # LATE CLOCK DELAY CAPACITOR
-# The 8 x 8 um MIM sits above the channel. Its top plate (delayb) is reached in metal4
-# from the channel, its bottom plate (vss) in metal3 from the right vss strap.
-set capacitor [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 8 l 8]
-set cap_y [expr {$channel_top + 5.0}]
+# The MIM sits above the channel. Its top plate (delayb) is reached in metal4 from
+# the channel, its bottom plate (vss) in metal3 from the right vss strap.
+set capacitor [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $delay_cap l $delay_cap]
+set cap_y [expr {$channel_top + $delay_cap / 2.0 + 1.0}]
 getcell $capacitor child 0 0 parent 0um ${cap_y}um
 identify xc0
-set x 3.0
+set x $top_plate_x
 track_via via3 $x $channel_y(delayb)
 rect metal4 [expr {$x - 0.17}] $channel_y(delayb) [expr {$x + 0.17}] $cap_y
-rect metal3 4.5 [expr {$cap_y - 0.5}] [expr {$outer + 0.8}] [expr {$cap_y + 0.5}]
+rect metal3 [expr {$delay_cap / 2.0 + 0.5}] [expr {$cap_y - 0.5}] [expr {$outer + 0.8}] [expr {$cap_y + 0.5}]
 track_via via2 [expr {$outer + 0.5}] $cap_y
 
 # SUPPLIES
