@@ -461,14 +461,26 @@ foreach net [array names exits] {
 set top_plate_x [expr {$delay_cap / 2.0 - 1.0}]
 lappend channel(delayb) $top_plate_x
 
-# x and y tracks of a row span the same length
+# x and y tracks of a row cover the same stretch, symmetric about the centre, so
+# that each meets the same neighbours. With the readers in pockets, same does
+# likewise in rows 1 and 2.
+proc cover {keys} {
+    global span
+    set reach 0
+    foreach key $keys {
+        foreach end $span($key) {
+            set reach [expr {max($reach, abs($end))}]
+        }
+    }
+    foreach key $keys {
+        set span($key) [list [expr {-$reach}] $reach]
+    }
+}
 foreach row {0 1 2} {
-    set x_key $row,x,$place($row,x)
-    set y_key $row,y,$place($row,y)
-    lassign $span($x_key) x_low x_high
-    lassign $span($y_key) y_low y_high
-    set span($x_key) [list [expr {min($x_low, -$y_high)}] [expr {max($x_high, -$y_low)}]]
-    set span($y_key) [list [expr {-[lindex $span($x_key) 1]}] [expr {-[lindex $span($x_key) 0]}]]
+    cover [list $row,x,$place($row,x) $row,y,$place($row,y)]
+}
+if {$reader_nwell eq "vdd"} {
+    cover {1,same,t3 2,same,t3}
 }
 
 # draw the row segments
