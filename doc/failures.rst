@@ -110,6 +110,14 @@ Comparator layout
   outside. The ring covered the pocket's tap columns and the readers'
   NMOS, and DRC found 13 kinds of error (diff/tap.9, poly.7 and others) and
   LVS 6 PMOS too few. The pocket ring now has the same placing as the other.
+- With the readers in the pockets, ``x`` carried 60.1 fF and ``y`` 57.8 fF,
+  because ``same`` coupled 7.7 fF into ``x`` and 5.0 fF into ``y``. The
+  tracks of ``x`` and ``y`` had equal lengths but not equal places: in row
+  1 the track of ``x`` reached the right-hand pocket and that of ``y`` the
+  left-hand one, so ``y`` ran beside ``same`` over 37 um of row 1 where
+  ``x`` ran beside it over 57 um of row 2. Both tracks of a row, and both
+  tracks of ``same``, now cover the same stretch about the centre
+  (64.5 fF against 64.3 fF).
 
 Comparator
 ----------

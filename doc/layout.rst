@@ -58,21 +58,25 @@ Comparator
 
 .. image:: layout_comparator.png
 
-The comparator is four rows of sky130_fd_sc_hd cells, 40.3 um by 29.7 um
-with the 8 um by 8 um MIM capacitor of the late clock above them. Rows 1 and
+The comparator is four rows of sky130_fd_sc_hd cells, 64.7 um by 25.7 um
+with the 4 um by 4 um MIM capacitor of the late clock above them. Rows 1 and
 3 are flipped, so that rows 0 and 1 share one n-well and rows 2 and 3
 another. Every row is two halves mirrored about the vertical centre line,
-with a column of tap cells at the centre and at each end. The unit counts
-are variables at the top of ``layout/comparator.tcl`` (6 input units and 16
-feedback units a side, as in the schematic), and the rows are laid out from
-them.
+with a column of tap cells at the centre and at each end. The gates that
+read ``x`` and ``y`` (B1, B2, D1a, D1b, D2, D3) sit in two pockets beyond
+the ends of rows 1 and 2. The unit counts, the readers' n-well and the
+capacitor's side are variables at the top of ``layout/comparator.tcl``
+(6 input units and 16 feedback units a side, ``vdd``, 4 um, as in the
+schematic), and the rows are laid out from them.
 
 ============  ==========================================================
 Row           Cells, from the centre outwards in each half
 ============  ==========================================================
 0             input units of I1 and I2, a dummy unit
-1             feedback units of I3 and I4, a dummy unit, D2 or D3, B1 or B2
-2             feedback units of I4 and I3, a dummy unit, D1a or D1b
+1             feedback units of I3 and I4, a dummy unit; pocket: D2 or
+              D3, B1 or B2
+2             feedback units of I4 and I3, a dummy unit; pocket: D1a or
+              D1b
 3             clock gate, stop latch, done detector D4 and D5, latch
               buffers B3 and B4, output latch, late clock
 ============  ==========================================================
@@ -81,39 +85,46 @@ Matching:
 
 - The input units are placed in the order A B B A A B from the centre,
   where A is I2 and B is I1, and the other half is the mirror image. Both
-  centroids lie on the centre line, and every unit has a unit of the same
-  row as a neighbour on both sides.
+  centroids lie on the centre line.
 - The feedback units follow the same order, starting with I3 in row 1 and
   with I4 in row 2, so that the two rows form a checkerboard.
 - Each unit row ends in a dummy NAND2 (inputs on ``vdd``, output open), so
   that the outermost units see a gate of the same kind beside them. The
   dummies are in the schematic too (DI_0, DI_1, DF_0 to DF_3).
-- The metal3 tracks of ``x`` and ``y`` in each row are given the same span,
-  and their metal4 risers between rows sit at 0.4 um either side of the
-  centre line, so both nodes have the same wire length. Rows 0 and 1 put
-  ``x`` on track t1 and ``y`` on t2, row 2 the other way round, so that each
-  node lies once beside ``same`` on t3.
+- In each row the metal3 tracks of ``x`` and ``y`` cover the same stretch,
+  symmetric about the centre, and their metal4 risers between rows sit at
+  0.4 um either side of the centre line, so both nodes have the same wire
+  length and the same neighbours. Rows 0 and 1 put ``x`` on track t1 and
+  ``y`` on t2, row 2 the other way round, so that each node lies once
+  beside ``same`` on t3, whose tracks in rows 1 and 2 also cover the same
+  stretch.
 
-======  ===============  =====  =====  ====================  ============
-Row     t0               t1     t2     t3                    metal1 line
-======  ===============  =====  =====  ====================  ============
-0       inp              x      y      inn                   ck
-1       ck_late, xb, yb  x      y      same, xhighb, yhighb  same
-2       ck_late          y      x      same
-======  ===============  =====  =====  ====================  ============
+======  ==============================  =====  =====  ======
+Row     t0                              t1     t2     t3
+======  ==============================  =====  =====  ======
+0       inp                             x      y      inn
+1       ck_late, xb, yb, xhighb, yhighb x      y      same
+2       ck_late                         y      x      same
+======  ==============================  =====  =====  ======
 
-Row 3 takes its nets up to a channel of metal3 tracks above it, which also
-carries the ports ``clock``, ``enable``, ``q`` and ``qb`` to the block's
-edges.
+``ck`` runs on a metal1 line under the pins of row 0. Row 3 takes its nets
+up to a channel of metal3 tracks above it, which also carries the ports
+``clock``, ``enable``, ``q`` and ``qb`` to the block's edges. ``same``
+passes between rows 1 and 2 on a metal4 riser in the gap before each
+pocket.
 
 Wells:
 
 - Rows 1 and 2 sit in one deep n-well. Their p-well is isolated, closed
   above and below by the shared n-wells and at the ends by an n-well ring,
-  and tapped to ``vnb`` at the centre and both ends of each row.
-- Every n-well is tapped to ``vpb``, the readers' (B1, B2, D1a, D1b, D2, D3)
-  included. The readers share the feedback rows' deep n-well, which is one
-  node with the n-wells over it, so their n-well can only be on ``vpb``.
+  and tapped to ``vnb`` at the centre and both ends of each row. Every
+  n-well of the four rows is tapped to ``vpb``.
+- The readers' NMOS share the isolated p-well's net ``vnb``, and their
+  PMOS an n-well on ``vdd``. A deep n-well is one node with the n-wells over
+  it, so each pocket has a deep n-well of its own, 6.4 um from the rows'
+  one (dnwell.3 asks 6.3 um), with an n-well ring. Its n-taps join the
+  ``vdd`` rails in local interconnect and its p-taps go to the ``vnb`` bus.
+  The rails of rows 1 and 2 run out to the pockets.
 - The ``vpb`` and ``vnb`` strips of the tap columns meet on two metal3
   buses below row 0, which carry the ports.
 
@@ -121,24 +132,18 @@ LVS takes the isolated p-well as a net of its own (``vnb``), and fails when
 the deep n-well stops short of row 2 (the planted fault under Checks), so
 no item of the wells needed a tool row.
 
-With ``reader_nwell`` set to ``vdd`` at the top of the script, the readers
-move to a deep n-well of their own beyond each end of rows 1 and 2, 6.4 um
-from the feedback rows' one (dnwell.3 asks 6.3 um). It has an n-well ring
-on ``vdd``, its n-taps join the ``vdd`` rails and its p-taps the ``vnb``
-bus. That variant is clean in DRC and matched in LVS against a netlist with
-the readers' n-well on ``vdd`` (1925 um2). Its ``x`` carries 60.1 fF and
-``y`` 57.8 fF, because ``same`` couples 7.7 fF into ``x`` against 5.0 fF
-into ``y``, for a cause not found yet. It was checked by hand in ``build/``
-and is off by default, as in the schematic.
+Extracted, ``x`` carries 64.5 fF and ``y`` 64.3 fF of wiring, 22.0 fF of it
+between the two, and ``same`` couples 7.0 fF into each. The tracks that
+reach the pockets make most of the difference from the drawing with the
+readers in the rows (51.7 fF on ``x``, 14.4 fF between the nodes).
 
-Extracted, ``x`` carries 51.7 fF and ``y`` 51.2 fF of wiring. The largest
-difference is ``same``: 4.2 fF to ``x`` against 3.4 fF to ``y``, because
-its track in row 2 reaches past the dummies to the climbs at the ends.
-
-With 24 feedback units a side (the schematic made with ``--feedback-units
-24``) the script draws a block that is also clean in DRC and matched in
-LVS, with the readers' n-well on either net (1526 um2 on ``vpb``). Those
-runs were made by hand in ``build/`` and are not part of a configuration.
+With ``reader_nwell`` set to ``vpb``, the readers sit in the rows beyond the
+dummies (the drawing before the schematic moved their n-well), and the
+block is 1198 um2. With 24 feedback units a side (the schematic made with
+``--feedback-units 24``) the script draws a block that is also clean in DRC
+and matched in LVS, with the readers' n-well on either net (1879 um2 on
+``vdd``, 1321 um2 on ``vpb``). Those runs were made by hand in ``build/``
+and are not part of a configuration.
 
 Results
 -------
