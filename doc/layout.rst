@@ -160,7 +160,7 @@ level shifter delay, worse edge        20 ns       1.61 ns   8.93 ns   0.87 ns
 coupling gain difference (systematic)  0.1 %       0.0007 %  0.0007 %  0.0008 %
 gain difference, sigma of 30 samples   reported    0.0008 %
 column side into inn                   reported    0.45 %    0.40 %    0.50 %
-comparator resolution, 0.75 vdd        160 ns      25.8 ns   89.0 ns   10.6 ns
+comparator resolution, 0.75 vdd        160 ns      23.6 ns   99.9 ns   9.4 ns
 =====================================  ==========  ========  ========  ========
 
 All three layouts are clean in DRC and match their schematics in LVS. The
@@ -172,18 +172,17 @@ less what it couples into the other input. About 3.3 fF between the top
 plates couples ``inp`` and ``inn``, which lowers both differential gains
 alike.
 
-The comparator's area is 1198 um2. Its resolution bench holds the coupling
+The comparator's area is 1666 um2. Its resolution bench holds the coupling
 network and the level shifter extracted as well, and the bias block, which
 is not drawn, as a schematic, so signoff holds the row to the schematic and
-it stays in signoff/pending although every figure is met. At slow and
-0.75 vdd the resolution is 89.0 ns extracted, against 36.9 ns on the schematic with estimated loads in
-the column configuration. The schematic estimates 3 fF of wire on ``x``
-and on ``y`` (16.2 fF with the drains), where the extraction finds about
-51 fF, and 14.4 fF of that lies between the two nodes. Tracks that keep
-``x`` and ``y`` apart in rows 1 and 2 were tried and not kept: they lowered
-that coupling only to 12.0 fF and raised each node's coupling to
-``ck_late`` by 2.4 fF, because most of it lies in the feedback units
-themselves, whose pins on ``x`` and ``y`` are 0.46 um apart.
+it stays in signoff/pending although every figure is met. The schematic
+estimates 3 fF of wire on ``x`` and on ``y`` (16.2 fF with the drains),
+where the extraction finds about 64 fF, 22 fF of it between the two nodes.
+Most of the coupling between them lies in the feedback units themselves,
+whose pins on ``x`` and ``y`` are 0.46 um apart: tracks that kept ``x`` and
+``y`` apart in rows 1 and 2 (tried on the drawing with the readers in the
+rows, and not kept) lowered it only from 14.4 fF to 12.0 fF and raised each
+node's coupling to ``ck_late`` by 2.4 fF.
 
 Checks
 ------
