@@ -184,6 +184,12 @@ whose pins on ``x`` and ``y`` are 0.46 um apart: tracks that kept ``x`` and
 rows, and not kept) lowered it only from 14.4 fF to 12.0 fF and raised each
 node's coupling to ``ck_late`` by 2.4 fF.
 
+With the comparator extracted (590 wiring capacitors), the column bench did
+not finish within its 30 minutes at tt on a loaded machine (``signoff sim
+signoff/column.toml column --corner tt``). The column's rows are therefore
+not measured on the extracted blocks, and those that the column bench
+gives are listed in signoff/pending.
+
 Checks
 ------
 
