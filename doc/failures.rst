@@ -74,6 +74,51 @@ Controller
   operating point. The deck sets .ic v(ramp)=0, and the column benches keep
   rst_n low over the first clock edges.
 
+Coupling network layout
+-----------------------
+
+- The first layout placed all eight MIM units the same way round in the row
+  A B B A B A A B. The centroids matched, but each unit's top-plate and
+  bottom-plate contacts sit off centre, so C1 and C2 met their neighbours
+  and buses differently. Extracted, the column side coupled 2.0 fF into
+  inn against 1.6 fF from the ramp into inp, and the differential gains
+  differed by 0.060 % at typical (0.054 % at slow). The B units are now
+  turned through 180 degrees and both top-plate buses run equally far past
+  each end of the row, so the array is point symmetric about its centre
+  and the difference is 0.0007 %.
+
+Comparator layout
+-----------------
+
+- The metal4 risers of ``xb``, ``yb``, ``xhighb`` and ``yhighb`` were first
+  placed in the half opposite their drivers. Each net's piece of track t0 or
+  t3 in row 1 then ran across the block from the driver to its riser, over
+  the track of ``ck_late``, and LVS found ``ck_late`` joined with ``xb`` and
+  ``yb`` (45 PMOS in the schematic against 42 in the layout). The risers now
+  sit in the drivers' own halves.
+- A track piece with one pin and one riser at the same place was 0.4 um by
+  0.34 um, under the 0.24 um2 metal3 minimum area (met3.6, four places).
+  Such pieces are now stretched to 0.72 um.
+- ``same`` first crossed the block on a full-length track t3 in row 2,
+  which lay beside ``x`` alone. Extracted, ``x`` carried 51.6 fF and ``y``
+  49.7 fF. Running ``same`` on the low metal1 line of row 1 instead shorted
+  it to ``vnb`` at the centre tap column, whose p-tap contact sits at the
+  same height (LVS). ``same`` now also crosses on t3 of row 1, beside ``y``,
+  and the two nodes differ by 0.6 fF.
+- The first reader pockets had their n-well ring 2 um wide inside the deep
+  n-well's edge, where the feedback rows' ring is 1.3 um inside and 0.7 um
+  outside. The ring covered the pocket's tap columns and the readers'
+  NMOS, and DRC found 13 kinds of error (diff/tap.9, poly.7 and others) and
+  LVS 6 PMOS too few. The pocket ring now has the same placing as the other.
+- With the readers in the pockets, ``x`` carried 60.1 fF and ``y`` 57.8 fF,
+  because ``same`` coupled 7.7 fF into ``x`` and 5.0 fF into ``y``. The
+  tracks of ``x`` and ``y`` had equal lengths but not equal places: in row
+  1 the track of ``x`` reached the right-hand pocket and that of ``y`` the
+  left-hand one, so ``y`` ran beside ``same`` over 37 um of row 1 where
+  ``x`` ran beside it over 57 um of row 2. Both tracks of a row, and both
+  tracks of ``same``, now cover the same stretch about the centre
+  (64.5 fF against 64.3 fF).
+
 Comparator
 ----------
 
