@@ -147,15 +147,30 @@ with nominal devices, unless a line says otherwise.
   input and twelve feedback units give 1.66 mV and 1.76 mV, and still decide
   at 1.0 V common mode at typical, so the design uses them. At slow 1.0 V
   they fail, with the rest of slow below.
-- At low common mode the comparator decides the wrong way round. At typical
+- At low common mode the comparator decided the wrong way round. At typical
   and 0.3 V, 32 mV of the right sign gave the wrong answer in every reset
-  ramp of the column, and the reset count read 0. The split is set within
-  about 2 ns of ck rising, while the feedback gates pull x and y down
-  together, before the input gates' current can act. We take the cause to be
-  the input NMOS's gate capacitance to x, which grows with the input near
-  threshold and slows the node of the higher input. vrst is now 0.5 V, so
-  that conversions at typical run from 0.47 V up, where decisions are right
-  (six input units: wrong below about 0.45 V).
+  ramp of the column, and the reset count read 0. We first took the cause to
+  be the input NMOS's gate capacitance and raised vrst to 0.5 V, which only
+  moved the conversions away from the fault. Runs with more nodes saved then
+  found it: the ck edge lifts x and y about 58 mV above vdd, the input PMOS
+  conduct backwards into vdd while they are there, the lower input harder,
+  and the feedback gates, switched on by the same edge, amplify that. The
+  feedback gates now run on the late clock ck_late, and typical decides
+  right from 0 V to vdd (comparator note, resolution table).
+- With the gates that read x and y on ``vpb``, at slow and cm = vdd the
+  winning node stopped at 0.38 V, six input stacks fully on against the
+  feedback PMOS, and B2 read it as low, so q and qb were both high. The
+  readers now sit on a vdd n-well, where their weaker PMOS put their
+  threshold below that level, and q comes right in 29 ns.
+- At the crossings sf at 0 C and at 70 C (0.95 V), cm = vdd gives no
+  decision. A run with the inner nodes saved shows the input stacks pulling
+  x and y to 0.08 V within 5 ns of ck, before ck_late rises, and both stay
+  near 0.03 V. At DC, with one node at ground, the other reaches only 0.05 V
+  against six input stacks with 16 feedback units (0.08, 0.11 and 0.22 V
+  with 24, 32 and 48), where ss at 0 C gives 0.42 V. At that skew the kit's
+  NAND2 NMOS outrun its hvt PMOS by far more than the feedback count can
+  make up, so no count serves both this case and the slow corner's middle.
+  Listed.
 - The first offset deck ended 0.4 us after its second sweep, before the
   evaluation that closes the sweep, and every sample failed with "the table
   ends inside a sweep". The deck now runs 1.2 us past it.
