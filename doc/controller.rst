@@ -16,7 +16,8 @@ Port      Direction  Width  Function
 ========  =========  =====  ==================================================
 clk       in         1      2.5 MHz clock, rising edge active
 rst_n     in         1      reset, active low, asserts asynchronously
-start     in         1      starts a row when sampled high while idle
+start     in         1      starts a row when seen high while idle,
+                            through two flops
 cmp       in         1      level-shifted comparator decision, 1 when the
                             ramp is above the column
 row_sel   out        1      row select
@@ -26,7 +27,8 @@ ramp_rst  out        1      holds the ramp at 0 V
 cmp_en    out        1      enables the comparator during the ramps
 code      out        8      clip(signal - reset, 0, 255)
 valid     out        1      high for one clock when code and over update
-over      out        1      a count saturated in the last row
+over      out        1      the last row's reset count sat at either end,
+                            or its signal ramp had no crossing
 ========  =========  =====  ==================================================
 
 The pre-run length is the parameter ``PRE_STEPS`` (default 32, legal 1 to 512).
@@ -36,9 +38,11 @@ tuned from the measured ramp slopes.
 Sequence
 --------
 
-All outputs are registers and change on the rising edge. A row starts on the
-edge where the controller is idle and samples ``start`` high. The row takes
-``PRE_STEPS + 338`` steps, which is 370 steps (148 us) by default.
+All outputs are registers and change on the rising edge. ``start`` is
+synchronised by two flops, so a row starts on the second edge after the first
+edge that sees ``start`` high, and a ``start`` that changes with no relation
+to the clock is safe. The row takes ``PRE_STEPS + 338`` steps, which is 370
+steps (148 us) by default.
 
 ===========  =========  =======  ===============  =====  =========  ======
 Phase        Steps      row_sel  row_rst          clamp  ramp_rst   cmp_en
@@ -52,8 +56,9 @@ gap          8          1        1 in steps 1, 2  0      1          0
 signal ramp  288        1        0                0      0          1
 ===========  =========  =======  ===============  =====  =========  ======
 
-Steps inside a phase are counted from 0. If ``start`` is still high on the
-edge that ends the signal ramp, the next row begins on that edge. Otherwise
+Steps inside a phase are counted from 0. If the synchronised ``start`` is
+still high on the edge that ends the signal ramp, the next row begins on that
+edge. Otherwise
 the controller returns to idle, and ``clamp`` and ``ramp_rst`` rise on the
 same edge as ``row_sel`` falls.
 
@@ -62,45 +67,59 @@ Counts and code
 
 Both ramps start the same way. ``ramp_rst`` is high in the step before count 0
 and falls on the count-0 edge, together with the rise of ``cmp_en``. The
-comparator evaluates in the low half of each enabled step, so:
+comparator evaluates in the low half of each enabled step, and its decision
+for step k is ready at the edge that ends step k.
 
-- The decision for count k is ``cmp`` sampled on the edge that ends step k.
-  For the last count this is the first edge after the ramp, which is still
-  sampled.
-- The sample taken on the count-0 edge belongs to the step before, where the
-  latch still holds the previous phase's result. It is ignored in both ramps.
-- The reset count (5 bits) is the first k in 0 to 31 whose decision is 1. If
-  there is none, the count is 31 and ``over`` is set.
-- The signal count (9 bits) is the first k in 0 to 287 whose decision is 1.
-  If there is none, the count is 288 and ``over`` is set, so an overexposed
-  pixel reads 255.
-- ``code`` and ``over`` update on the edge that takes the last signal decision,
-  with ``valid`` high for the following clock. They hold until the next row's
-  update.
+``cmp`` enters exactly one flop, the capture flop ``decision``, on every rising
+edge. The phase and step of the step that just ended are registered beside it,
+so the flop always says which step's decision it holds. Every count, found
+flag and ``over`` read this flop and its tags, and nothing else reads ``cmp``.
+A late decision that changes at the sampling edge is therefore taken one way
+by all of them, never as a found flag without its count. The capture costs one
+step of latency, which is the same in both ramps and does not enter the code.
 
-Note that ``cmp`` has no synchronizer. The comparator and level shifter must
-settle within the low half of the clock, and a synchronizer would delay every
-decision by one step.
+- The decision captured on the count-0 edge is tagged with the step before
+  the ramp, where the latch still holds the previous phase's result. It is
+  ignored in both ramps.
+- The reset count (5 bits) is the first k in 0 to 31 whose decision is 1, or
+  31 when there is none.
+- The signal count (9 bits) is the first k in 0 to 287 whose decision is 1, or
+  288 when there is none, so an overexposed pixel reads 255.
+- ``over`` is set when the reset ramp has no crossing, when it crosses
+  already at count 0 (the column may lie anywhere below the ramp's start), or
+  when the signal ramp has no crossing. A crossing at reset count 31 is a
+  measurement and does not set it.
+- ``code`` and ``over`` update on the edge after the one that captures the
+  last signal decision, with ``valid`` high for the following clock. They hold
+  until the next row's update.
+
+The comparator and level shifter must settle within the low half of the
+clock. A decision that arrives at the sampling edge is counted in that step
+or the next.
 
 ==============  =====  ===========  ==============================================
 Register        Width  Reset value  Contents
 ==============  =====  ===========  ==============================================
 phase           3      idle         current phase
-step            9      0            step within the phase, and the count in a ramp
+step            9      0            step within the phase
+decision        1      0            capture flop, the only reader of ``cmp``
+decision_phase  3      idle         phase in which ``decision`` was taken
+decision_step   9      0            step in which ``decision`` was taken
 reset_count     5      0            reset count, preset to 31 in the hold phase
 signal_count    9      0            signal count, preset to 288 in the gap
 reset_found     1      0            a reset decision has been taken
 signal_found    1      0            a signal decision has been taken
 rst_n_sync      2      0            reset release
+start_sync      2      0            ``start`` synchroniser
 ==============  =====  ===========  ==============================================
 
 Reset
 -----
 
 ``rst_n`` low puts every output at its idle level at once, with ``code``,
-``over`` and ``valid`` at 0. The release passes through two flops, so a
-``start`` that is already high when ``rst_n`` rises is taken on the third rising
-edge after the release.
+``over`` and ``valid`` at 0. The release passes through two flops, and
+``start`` through two more, so a row with ``start`` already high when
+``rst_n`` rises starts on the fifth rising edge after the release.
 
 Cosimulation
 ------------
@@ -154,47 +173,73 @@ as the comparator latch does, and holds a chosen stale level outside the
 ramps, which is what the controller sees on the count-0 edges. In every step
 of every case it checks the five sequence outputs against the table above, and
 ``code``, ``over`` and ``valid`` against the expected values. It also counts
-unknown outputs at every clock from the second edge that sees ``rst_n`` low.
+unknown outputs at both edges of every clock from the first rising edge that
+sees ``rst_n`` low.
 
-======================  ==============  ===============  =======  =============  =====
-Case                    Reset crossing  Signal crossing  Stale    Code           over
-======================  ==============  ===============  =======  =============  =====
-reset_release           16              116              0        100            0
-known_difference        16              116              0        100            0
-equal_samples           16              16               0        0              0
-signal_no_crossing      16              none             0        255            1
-reset_no_crossing       none            200              0        169            1
-negative_difference     20              5                0        0              0
-stale_decision_ignored  3               110              1        107            0
-first_counts            0               37               0        37             0
-last_counts             31              287              1        255            0
-last_signal_count_only  5               287              0        255            0
-single_step_decisions   12 (one step)   140 (one step)   0        128            0
-back_to_back            10, 10, 25      265, 264, 26     0, 1, 1  255, 254, 1    0
-reset_mid_row           16              116              1        100            0
-======================  ==============  ===============  =======  =============  =====
+===========================  ==============  ===============  =======  =============  =====
+Case                         Reset crossing  Signal crossing  Stale    Code           over
+===========================  ==============  ===============  =======  =============  =====
+reset_release                16              116              0        100            0
+known_difference             16              116              0        100            0
+equal_samples                16              16               0        0              0
+signal_no_crossing           16              none             0        255            1
+reset_no_crossing            none            200              0        169            1
+negative_difference          20              5                0        0              0
+stale_decision_ignored       3               110              1        107            0
+first_counts                 0               37               0        37             1
+first_count_after_stale_one  0               37               1        37             1
+stale_one_no_reset_crossing  none            200              1        169            1
+last_counts                  31              287              1        255            0
+last_signal_count_only       5               287              0        255            0
+single_step_decisions        12 (one step)   140 (one step)   0        128            0
+late_before_edge             5, late         120, late        0        115            0
+late_at_edge                 5, late         120, late        0        114 to 116     0
+late_after_edge              5, late         120, late        0        115            0
+late_first_count_at_edge     0, late         120, late        0        119 to 121     0 or 1
+late_first_count_after_edge  0, late         120, late        0        120            0
+start_before_edge            16              116              0        100            0
+start_at_edge                16              116              0        100            0
+start_after_edge             16              116              0        100            0
+back_to_back                 10, 10, 25      265, 264, 26     0, 1, 1  255, 254, 1    0
+reset_mid_row                16              116              1        100            0
+===========================  ==============  ===============  =======  =============  =====
 
-In ``reset_release`` the inputs are unknown while ``rst_n`` is low and
-``start`` rises with the release. In ``reset_mid_row`` ``rst_n`` falls in the
-middle of a signal ramp, and the outputs are checked 1 ns later.
+In the ``late`` cases the first decision of 1 in each ramp arrives 1 ps before
+the edge that ends its step, exactly at that edge, or 1 ps after it, so the
+count is k, k or k + 1, or k + 1. At the edge the testbench accepts any of
+those pairs of counts, but ``code`` and ``over`` must belong to the same pair.
+In ``late_first_count_at_edge`` that means a reset count of 0 with ``over``, or
+1 without it. In the ``start`` cases ``start`` rises 1 ps before a rising
+edge, at it, or 1 ps after it, and the row must start on the second edge after
+the first edge that sees it (the edge itself may count either way). In
+``reset_release`` the inputs are unknown while ``rst_n`` is low and ``start``
+rises with the release. In ``reset_mid_row`` ``rst_n`` falls in the middle of
+a signal ramp, and the outputs are checked 1 ns later.
 
-What was run, with Icarus Verilog 13.0, Verilator 5.046 and ngspice-45:
+A zero-delay simulation cannot show two flops taking one late input
+differently, so the synthesised netlist is checked as well: ``cmp`` and
+``start`` must each reach exactly one cell, the D pin of a flop.
+
+What was run, with Icarus Verilog 13.0, Verilator 5.046, Yosys 0.69 and
+ngspice-45:
 
 ==============================================  ================================
 Run                                             Result
 ==============================================  ================================
-Icarus testbench, ``PRE_STEPS`` 32 and 20       13 cases each, 0 mismatches,
+Icarus testbench, ``PRE_STEPS`` 32 and 20       23 cases each, 0 mismatches,
 (pytest)                                        0 unknown outputs
 Icarus elaboration, ``PRE_STEPS`` 0 (pytest)    fails with the range error
 Verilator lint with ``-Wall`` (pytest)          no warnings
+Yosys ``read_slang`` and ``synth``, loads of    one flop D pin each
+``cmp`` and ``start`` (pytest)
 Smoke deck (pytest)                             codes 100 and 255, over 0 and 1,
                                                 valid high 2.00 clocks in two rows
-Smoke deck lengthened to 1 ms (once)            1.2 s on one thread
-Testbench compiled by Verilator with            0 mismatches (two-state, so
-``--timing`` (once)                             unknowns are not seen)
-Yosys ``read_slang`` and ``synth`` (once)       49 flops, no latches
-Testbench against 16 faulty copies of the       13 caught, and the other 3 are
-controller (once)                               not visible at the ports
+Yosys ``synth`` (once)                          60 flops, no latches
+Testbench against 5 faulty copies (once):       each caught by the testbench, and
+no ``over`` at count 0, no ``start``            ``cmp`` read outside the capture
+synchroniser, one ``start`` flop, untagged      flop caught by the load check
+decisions, counts from ``step``; and one
+reading ``cmp`` beside the capture flop
 ==============================================  ================================
 
 The smoke deck closes the loop through ngspice. An ideal 2.5 nA source into

@@ -54,6 +54,17 @@ module controller #(
 
   assign reset_n = rst_n_sync[1];
 
+  // START SYNCHRONISER
+  logic [1:0] start_sync;
+  logic start_seen;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) start_sync <= 2'b00;
+    else start_sync <= {start_sync[0], start};
+  end
+
+  assign start_seen = start_sync[1];
+
   // SEQUENCE
   always_comb begin
     case (phase)
@@ -76,7 +87,7 @@ module controller #(
     if (phase == IDLE || phase_done) next_step = 9'd0;
 
     if (phase == IDLE) begin
-      if (start) next_phase = SETTLE;
+      if (start_seen) next_phase = SETTLE;
     end else if (phase_done) begin
       case (phase)
         SETTLE:      next_phase = PRE_RUN;
@@ -85,28 +96,47 @@ module controller #(
         RESET_RAMP:  next_phase = GAP;
         GAP:         next_phase = SIGNAL_RAMP;
         SIGNAL_RAMP:
-          if (start) next_phase = SETTLE;
+          if (start_seen) next_phase = SETTLE;
           else next_phase = IDLE;
         default:     next_phase = IDLE;
       endcase
     end
   end
 
-  // DECISIONS
-  // cmp is sampled with no synchronizer, because the comparator resolves in
-  // the low half of the clock and an extra flop would shift every count by one
-  // step. The sample on a count-0 edge still holds the previous phase's result
-  // and is dropped, as the phase there is not yet a ramp.
+  // DECISION CAPTURE
+  // cmp enters exactly one flop, tagged with the phase and step in which the
+  // comparator took it, and every count, found flag and over read that flop,
+  // so a decision that changes at the sampling edge is read one way by all of
+  // them. The decision captured on a count-0 edge is tagged with the step
+  // before the ramp, so it is never counted.
+  logic decision;
+  phase_t decision_phase;
+  logic [8:0] decision_step;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      decision       <= 1'b0;
+      decision_phase <= IDLE;
+      decision_step  <= 9'd0;
+    end else begin
+      decision       <= cmp;
+      decision_phase <= phase;
+      decision_step  <= step;
+    end
+  end
+
+  // COUNTS
   logic [4:0] reset_count;
   logic [8:0] signal_count, signal_final;
-  logic reset_found, signal_found, reset_hit, signal_hit, signal_none;
+  logic reset_found, signal_found, reset_hit, signal_hit, signal_none, row_done;
   logic signed [9:0] difference;
   logic [7:0] clipped;
 
-  assign reset_hit = phase == RESET_RAMP && cmp && !reset_found;
-  assign signal_hit = phase == SIGNAL_RAMP && cmp && !signal_found;
+  assign reset_hit = decision_phase == RESET_RAMP && decision && !reset_found;
+  assign signal_hit = decision_phase == SIGNAL_RAMP && decision && !signal_found;
+  assign row_done = decision_phase == SIGNAL_RAMP && decision_step == 9'(SIGNAL_STEPS - 1);
 
-  assign signal_final = signal_hit ? step : signal_count;
+  assign signal_final = signal_hit ? decision_step : signal_count;
   assign signal_none = !signal_found && !signal_hit;
 
   // CODE
@@ -150,7 +180,7 @@ module controller #(
         reset_count <= 5'(RESET_STEPS - 1);
         reset_found <= 1'b0;
       end else if (reset_hit) begin
-        reset_count <= step[4:0];
+        reset_count <= decision_step[4:0];
         reset_found <= 1'b1;
       end
 
@@ -158,14 +188,16 @@ module controller #(
         signal_count <= 9'(SIGNAL_STEPS);
         signal_found <= 1'b0;
       end else if (signal_hit) begin
-        signal_count <= step;
+        signal_count <= decision_step;
         signal_found <= 1'b1;
       end
 
+      // A reset count at either end of its range is no measurement, so it
+      // raises over like a signal ramp with no crossing.
       valid <= 1'b0;
-      if (phase == SIGNAL_RAMP && phase_done) begin
+      if (row_done) begin
         code  <= clipped;
-        over  <= !reset_found || signal_none;
+        over  <= !reset_found || reset_count == 5'd0 || signal_none;
         valid <= 1'b1;
       end
     end

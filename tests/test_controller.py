@@ -1,3 +1,4 @@
+import json
 import re
 import subprocess
 from pathlib import Path
@@ -19,9 +20,19 @@ BENCH_CASES = [
     "negative_difference",
     "stale_decision_ignored",
     "first_counts",
+    "first_count_after_stale_one",
+    "stale_one_no_reset_crossing",
     "last_counts",
     "last_signal_count_only",
     "single_step_decisions",
+    "late_before_edge",
+    "late_at_edge",
+    "late_after_edge",
+    "late_first_count_at_edge",
+    "late_first_count_after_edge",
+    "start_before_edge",
+    "start_at_edge",
+    "start_after_edge",
     "back_to_back",
     "reset_mid_row",
 ]
@@ -102,6 +113,31 @@ def test_lint():
     status, text = run(["verilator", "--lint-only", "-Wall", "--top-module", "controller_cosim",
                         str(CONTROLLER), str(WRAPPER)])
     assert status == 0, text
+
+
+# SYNCHRONOUS INPUTS
+# A zero-delay simulation cannot show two flops sampling one late input
+# differently, so the synthesised netlist is read instead: cmp and start
+# must each reach exactly one flop, on its D pin.
+@pytest.fixture(scope="module")
+def synthesised(tmp_path_factory):
+    netlist = tmp_path_factory.mktemp("synth") / "controller.json"
+    status, text = run(["yosys", "-q", "-p",
+                        f"read_slang {CONTROLLER} --top controller; synth -top controller -flatten; "
+                        f"opt_clean; write_json {netlist}"])
+    assert status == 0, f"yosys failed:\n{text}"
+    return json.loads(netlist.read_text())["modules"]["controller"]
+
+
+@pytest.mark.parametrize("port", ["cmp", "start"])
+def test_input_reaches_one_flop(synthesised, port):
+    bit = synthesised["ports"][port]["bits"][0]
+    loads = [(cell["type"], pin) for cell in synthesised["cells"].values()
+             for pin, bits in cell["connections"].items()
+             if bit in bits and cell["port_directions"][pin] == "input"]
+    assert len(loads) == 1, f"{port} drives {loads}"
+    kind, pin = loads[0]
+    assert kind.startswith("$_DFF") and pin == "D", f"{port} drives pin {pin} of {kind}"
 
 
 # COSIMULATION
