@@ -9,7 +9,7 @@ CONTROLLER := $(BUILD)/controller/controller.so
 PYTHON ?= python3
 JOBS ?= 3
 
-.PHONY: all netlists controller layouts pictures conversion test crossings clean
+.PHONY: all netlists controller layouts pictures conversion test crossings reset-mismatch clean
 
 all: netlists controller layouts
 
@@ -77,6 +77,17 @@ crossings: all
 	$(PYTHON) -m naha_column.crossings signoff/records/crossings.toml doc/crossings.rst \
 		$(BUILD)/crossings/resolution $(BUILD)/crossings/blocks \
 		--command "$(CROSSINGS_RESOLUTION); $(CROSSINGS_BLOCKS)"
+
+# RECORDED RUNS
+# Not part of CI. signoff sim exits non-zero when a run fails, and the record counts
+# such runs, so its status is not a make error here.
+RESET_RUNS := $(BUILD)/reset_mismatch
+RESET_SIM := signoff sim signoff/records/reset_count.toml reset_count --corner slow
+
+reset-mismatch: all
+	-$(RESET_SIM) -j $(JOBS) --out $(RESET_RUNS)
+	$(PYTHON) -m naha_column.reset_record $(RESET_RUNS)/spec/reset_count doc/reset_count_mismatch.rst \
+		--command "$(RESET_SIM)"
 
 # CONTROLLER
 # vlnggen names its library after the first .v source and skips .sv names,
