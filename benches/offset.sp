@@ -10,9 +10,10 @@ naha-column comparator offset at two common modes, searched through the column's
 * search gives way to four trials at plus and minus kick_delta, each with and without the
 * evaluation, and the difference between each pair is printed as the kick.
 .param cm_low=0.2 cm_high=0.8
-.param step_ceiling=0.2n
-.param tolerance=1e-3
+.param step_ceiling=1n
+.param tolerance=1e-4
 .param search_step=0.1m
+.param search_span=0.2
 .param kickback=0
 .param kick_delta=10m
 .csparam cm_low={cm_low}
@@ -20,6 +21,7 @@ naha-column comparator offset at two common modes, searched through the column's
 .csparam step_ceiling={step_ceiling}
 .csparam tolerance={tolerance}
 .csparam search_step={search_step}
+.csparam search_span={search_span}
 .csparam kickback={kickback}
 .csparam kick_delta={kick_delta}
 .csparam pd_level={vdd33-0.5}
@@ -75,7 +77,7 @@ option reltol=$&tolerance
 let t_edge = 400n
 let t_read = 595n
 let t_stop = 600n
-let span = 80m
+let t_next = 795n
 let threshold = logic_high / 2
 let difference = 0
 let above = 0
@@ -110,13 +112,14 @@ while cm_index lt 2
   if kickback ne 0
     let stage = 4
   end
-  let low = -span
-  let high = span
+  let low = -search_span
+  let high = search_span
   let difference_low = 0
   let difference_high = 0
   let gain = 0
   let halvings = 0
   let rung = 0
+  let bracket_failed = 0
 
   while stage lt 8
     let delta = low
@@ -151,7 +154,12 @@ while cm_index lt 2
       alter @vcmpen[pwl] = [ 0 0 200n 0 202n 0 ]
     end
 
-    tran 0.1n $&t_stop 0 $&step_ceiling
+    * a kick pair runs on to the next evaluating edge, where what is left of the kick acts
+    let trial_stop = t_stop
+    if stage ge 4
+      let trial_stop = t_next + 5n
+    end
+    tran 0.1n $&trial_stop 0 $&step_ceiling
     set trial_plot = $curplot
 
     * RESULTS INTO THE CONSTANT PLOT
@@ -185,7 +193,7 @@ while cm_index lt 2
         let kick_trace = 1e3 * (const.kick_with - v(xcol.inn) + v(xcol.inp))
         meas tran kick_max max kick_trace from=$&t_edge to=$&t_read
         meas tran kick_min min kick_trace from=$&t_edge to=$&t_read
-        meas tran kick_end find kick_trace at=$&t_read
+        meas tran kick_end find kick_trace at=$&t_next
         echo "kick_max_mv_$tag = $&kick_max"
         echo "kick_min_mv_$tag = $&kick_min"
         echo "kick_end_mv_$tag = $&kick_end"
@@ -209,6 +217,7 @@ while cm_index lt 2
         let stage = 2
         if above_low eq 0 or above eq 1
           let stage = 8
+          let bracket_failed = 1
         end
       else
         if stage eq 2
@@ -240,7 +249,11 @@ while cm_index lt 2
     end
   end
 
+  * change_mv needs both common modes, so a failed bracket at the lower one ends the run
   let cm_index = cm_index + 1
+  if bracket_failed eq 1
+    let cm_index = 2
+  end
 end
 echo "end" >> offset_trials.txt
 rusage time
