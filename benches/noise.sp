@@ -46,24 +46,19 @@ vrampoff ramp_rst_off 0 0
 vhold rampheld 0 0.3 ac 1
 hsense rampcurrent 0 vhold 1
 
-* COMPARATOR INPUT HALF
-* Six units take the input on A with the clock high on B, as in the comparator, and sixteen
-* feedback units drive the same node x. The kit's nand2_4 and nand2_2 are parallel nand2_1
-* units, and .noise has no mismatch, so they stand in for the separate instances. The
-* feedback input fb is set to the metastable level found by a sweep, so the feedback loop
-* is open for the small-signal analysis.
+* COMPARATOR, LOOP OPENED
+* The comparator is the schematic's own. ck and ck_late are held high, as while it
+* regenerates, and y is held at the metastable level found by a sweep, so the feedback
+* gates onto x see a fixed input and the loop is open for the small-signal analysis. The
+* input-referred noise of the x half is then that of the y half as well.
 vcm cm 0 0.5 ac 1
-vck ck 0 {vdd}
-vfb fb 0 0.5
-xin1 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_4
-xin2 cm ck vss vss vpb vdd x sky130_fd_sc_hd__nand2_2
-xfb1 ck fb vss vnb vpb vdd x sky130_fd_sc_hd__nand2_4
-xfb2 ck fb vss vnb vpb vdd x sky130_fd_sc_hd__nand2_4
-xfb3 ck fb vss vnb vpb vdd x sky130_fd_sc_hd__nand2_4
-xfb4 ck fb vss vnb vpb vdd x sky130_fd_sc_hd__nand2_4
-xbuffer vdd x vss vnb vpb vdd buffered sky130_fd_sc_hd__nand2_1
-xsame x x vss vnb vpb vdd same sky130_fd_sc_hd__nand2_1
-cwirex x vss 20f
+vcmn cmn 0 0.5
+vclock clock 0 0
+venable enable 0 {vdd18}
+xcomparator cm cmn clock enable q qb vpb vnb vdd vss comparator
+vck xcomparator.ck 0 {vdd}
+vlate xcomparator.ck_late 0 {vdd}
+vfb xcomparator.y 0 0.5
 
 .control
 let kelvin = $temp + 273.15
@@ -145,15 +140,16 @@ set comparator_value = "0"
 set comparator_failed = "0"
 foreach level 0.5 1.0
   alter vcm dc = $level
-  dc vfb 0 1.05 1m
-  let offset = v(x) - v(fb)
+  alter vcmn dc = $level
+  dc vfb 0 1.05 10m
+  let offset = v(xcomparator.x) - v(xcomparator.y)
   let metastable = -1
-  meas dc metastable find v(fb) when offset=0
+  meas dc metastable find v(xcomparator.y) when offset=0
   if metastable < 0
     set comparator_failed = "1"
   else
     alter vfb dc = $&metastable
-    noise v(x) vcm dec 20 1 50Meg
+    noise v(xcomparator.x) vcm dec 20 1 50Meg
     setplot previous
     let psd = inoise_spectrum^2
     let weight = 2*(1 - cos(2*pi*frequency*dt_cds))
