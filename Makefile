@@ -9,7 +9,7 @@ CONTROLLER := $(BUILD)/controller/controller.so
 PYTHON ?= python3
 JOBS ?= 3
 
-.PHONY: all netlists controller layouts pictures conversion test crossings reset-mismatch clean
+.PHONY: all netlists controller layouts pictures conversion test crossings reset-mismatch noise-scurve clean
 
 all: netlists controller layouts
 
@@ -88,6 +88,14 @@ reset-mismatch: all
 	-$(RESET_SIM) -j $(JOBS) --out $(RESET_RUNS)
 	$(PYTHON) -m naha_column.reset_record $(RESET_RUNS)/spec/reset_count doc/reset_count_mismatch.rst \
 		--command "$(RESET_SIM)"
+
+NOISE_RUNS := $(BUILD)/noise_scurve
+NOISE_SIM := signoff sim signoff/records/noise_scurve.toml scurve --corner tt
+
+noise-scurve: netlists
+	$(NOISE_SIM) -j $(JOBS) --out $(NOISE_RUNS)
+	$(PYTHON) -m naha_column.scurve_plot doc/scurve.png $(NOISE_RUNS)/spec/scurve/tt_cm_0.1/scurve_points.txt \
+		$(NOISE_RUNS)/spec/scurve/tt_cm_0.35/scurve_points.txt
 
 # CONTROLLER
 # vlnggen names its library after the first .v source and skips .sv names,
