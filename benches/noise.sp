@@ -5,8 +5,13 @@ naha-column input-referred noise of both samples, an estimate from .noise
 * noise folded by the clocked comparator and the sampling of the column, the comparator's
 * regeneration, kickback, and the clamp's kT/C (sampled once a row and common to both
 * samples, so it cancels). The comparator is taken as a linear input stage integrating for
-* 10 ns, and correlated double sampling as a 128 us difference of two samples.
+* comparator_window, and correlated double sampling as a 128 us difference of two samples.
 * Quantization is excluded.
+
+* The window is the one that the transient S-curve of the comparator gives at 0.1 V and
+* typical (scurve bench, 88 timed decisions), with about 50 % uncertainty from their count.
+.param comparator_window=1.53n
+.csparam comparator_window={comparator_window}
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -134,8 +139,10 @@ set ramp_current_value = "$&ramp_current_variance"
 
 * COMPARATOR
 * Input-referred noise of one half, twice for the two halves, weighted for both samples and
-* integrated up to 50 MHz, which is 1/(2 t) for the 10 ns integration time. The worse of both
-* ends of the crossing range is kept.
+* integrated up to 1/(2 t) for the integration window t. The worse of both ends of the
+* crossing range is kept.
+let comparator_band = 1 / (2 * comparator_window)
+set band_value = "$&comparator_band"
 set comparator_value = "0"
 set comparator_failed = "0"
 foreach level 0.5 1.0
@@ -149,7 +156,7 @@ foreach level 0.5 1.0
     set comparator_failed = "1"
   else
     alter vfb dc = $&metastable
-    noise v(xcomparator.x) vcm dec 20 1 50Meg
+    noise v(xcomparator.x) vcm dec 20 1 $band_value
     setplot previous
     let psd = inoise_spectrum^2
     let weight = 2*(1 - cos(2*pi*frequency*dt_cds))
