@@ -145,7 +145,8 @@ echo "metastable_v = $&metastable"
 echo "half_density_v2hz = $&half_density"
 echo "density_10meg_v2hz = $&density_10meg"
 echo "density_1g_v2hz = $&density_1g"
-echo "source_sigma_mv = $&sigma"
+let sigma_mv = 1e3 * sigma
+echo "source_sigma_mv = $&sigma_mv"
 
 * NOISELESS PASSES
 * one period a level, first coarse_spacing apart about zero, then a tenth of that about
@@ -186,7 +187,8 @@ while pass lt 2
   setplot const
   destroy all
 end
-echo "noiseless_trip_mv = $&centre_found"
+let trip_mv = 1e3 * centre_found
+echo "noiseless_trip_mv = $&trip_mv"
 
 * NOISY PASS
 alterparam centre = $&centre_found
