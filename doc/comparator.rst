@@ -193,12 +193,92 @@ design failures note, and the row stays open with its best figure.
 Offset
 ------
 
-The offset bench clamps both inputs to 0.2 V, then 0.8 V, and sweeps the
-ramp side from 24 mV below to 24 mV above in steps of 2 mV a clock period.
-The trip point is the midpoint between the last decision of one sign and the
-first of the other, so it is known to 1 mV. At typical with nominal devices
-(``signoff sim signoff/column.toml offset --corner tt --samples 0``, four
-input and 24 feedback units) the trip was 2.85 mV at 0.2 V and 1.65 mV at
-0.8 V, but the decisions at 0.2 V were mixed over 22 mV, because that common
-mode lies in the wrong band. At slow the 0.2 V sweep has no valid crossing,
-so the offset row cannot be met by this comparator.
+The offset bench drives the comparator through the column's own pixel
+follower and column load on the ``inp`` side and through ramp_gen on the
+``inn`` side, with the coupling network between them, as in a conversion.
+Every trial starts from an operating point with the clamp closed, opens the
+clamp, steps the photodiode node and evaluates once. At each of 0.2 V and
+0.8 V common mode two bracket trials set the sign, a bisection brings the
+input difference at the evaluating edge to within 0.1 mV, and a ladder of
+eight trials at 2 to 16 steps about the trip point checks that the
+decisions do not mix. The measurement rejects a band of mixed decisions
+wider than three steps (0.3 mV), a bracket with no change of sign, the wrong
+sign and an evaluation in which x and y do not split. A failed bracket at
+0.2 V ends the run, because ``change_mv`` needs both common modes.
+
+Time step
+~~~~~~~~~
+
+The inputs float while the comparator evaluates, so the figure is taken
+against the step ceiling, at reltol 1e-4, on mismatch sample 1 at slow
+(``signoff sim signoff/column.toml offset --corner slow --samples 2 --at
+step_ceiling=2n,1n,0.5n,0.25n``):
+
+=============  =================  =================  ===========
+Step ceiling   trip at 0.2 V, mV  trip at 0.8 V, mV  change, mV
+=============  =================  =================  ===========
+2 ns           93.81              5.124              -88.69
+1 ns           90.33              5.124              -85.21
+0.5 ns         103.43             5.123              -98.30
+0.25 ns        93.54              5.123              -88.42
+=============  =================  =================  ===========
+
+The trip at 0.8 V has stopped moving at 2 ns (within 0.001 mV). The 0.2 V
+figure moves by 13 mV without a trend down to 0.25 ns. It is not a trip of
+the input stage: at slow and 0.2 V the comparator does not decide on its
+input (see below), and sample 2 decides the same way from -159 mV to
++140 mV at every ceiling. The bench runs at 1 ns.
+
+Kickback
+~~~~~~~~
+
+Kick pairs run the same trial with and without the evaluation, at plus
+and minus about 8 mV of input difference, and take the difference of
+``inn - inp`` between the two. The peak is the kick while the comparator
+regenerates. What is left at the next evaluating edge, 400 ns later, is the
+part that reaches the next decision. Common modes are 0.1 V, where every
+reset sample is taken with vrst at 0.1 V, and 0.35 V, the middle of the
+0.1 V to 0.6 V span of the crossings (``signoff sim signoff/column.toml
+offset --corner tt,slow --samples 0 --at kickback=1 --at cm_low=0.1 --at
+cm_high=0.35``, nominal devices, 2 ns ceiling):
+
+======  ======  =================  =================  ==================
+Corner  cm, V   peak, mV           left, decided low  left, decided high
+======  ======  =================  =================  ==================
+tt      0.1     +3.19, -3.27       -0.177 mV          -0.168 mV
+tt      0.35    +2.81, -3.10       -0.153 mV          -0.143 mV
+slow    0.1     +2.59, -2.57       -0.148 mV          -0.142 mV
+slow    0.35    +1.80, -2.89       -0.187 mV          -0.151 mV
+======  ======  =================  =================  ==================
+
+The part that depends on common mode, from 0.1 V to 0.35 V with both
+decisions averaged, is +0.024 mV at tt and -0.024 mV at slow (0.012 LSB),
+far below 0.2 LSB. The rest is common to both ramps and cancels in the
+code. The ramp side therefore keeps ramp_gen alone as its source, and no
+matching source impedance is added. The converter now runs with vrst at
+0.5 V, where the crossings span about 0.5 V to 1.0 V, and the kick was not
+measured there.
+
+Mismatch at slow
+~~~~~~~~~~~~~~~~
+
+The offset_change run (``signoff sim signoff/column.toml offset --corner
+slow --samples 50``, 1 ns ceiling) was stopped after 21 of its 50 samples
+to free the machine, so the row has no sigma from it. On the comparator
+with 16 feedback units, its readers of x and y on ``vpb`` and an 8 um
+late-clock capacitor:
+
+- In 13 of 21 samples the decisions at 0.2 V never change sign between
+  about -159 mV and +140 mV of input difference (samples 2 to 6, 9, 11,
+  12, 14 and 16 to 19).
+- In 8 samples they change once, at -128.2, -102.7, -19.2, 53.5, 90.3,
+  90.4, 95.4 and 136.9 mV (samples 20, 10, 8, 15, 1, 13, 21 and 7). These
+  are far outside the reset ramp's window of about 32 mV and, as the time
+  step table shows, not trips of the input stage.
+- The trip at 0.8 V in those 8 samples lies between -58.8 mV and +11.3 mV
+  (5.1, -14.6, 11.3, 3.2, 2.8, -9.4, -58.8 and -13.7 mV), a sample sigma of
+  22.2 mV.
+
+So at slow and 0.2 V the comparator does not decide on its input, and
+neither offset_raw nor offset_change can be measured there. The row stays
+open with the slow corner's resolution rows, whose cause it shares.

@@ -56,6 +56,27 @@ Noise
   noise turns negative.
 - The .noise integral of the reset read 0.40 mV against 0.43 mV from kT/C.
   Both reset parts now use kT/C, with C from an ac analysis.
+- The noise estimate took the comparator to integrate for 10 ns. A
+  transient S-curve at 0.1 V and typical gives 1.5 ns (front-end note), and
+  with it the estimate reads 4.99 mV against the 2.4 mV row. Not mended:
+  the comparator must integrate longer before its decision is set, or its
+  input density must fall, and neither has been tried.
+- The S-curve bench at a 1 ns step ceiling gave noiseless decisions at
+  0.1 V and typical that changed sign at random from -4 mV to +4 mV, with
+  and without a preset low decision before each. At 0.1 ns they change sign
+  once, between -2 mV and 0 mV. The bench runs at 0.1 ns.
+- Noise sources stepping every 0.2 ns and 0.5 ns stopped the transient at
+  2 ns ("timestep too small"), where a noise breakpoint fell a rounding
+  error away from the corner of the clock's edge. The step is now 0.9713 ns,
+  off the clock's nanosecond grid.
+- A ``.save`` line of named vectors made ngspice skip the .noise analysis
+  ("no data saved for Noise analysis"). The S-curve deck saves its vectors
+  with ``save`` in the control block, after the .noise analysis.
+- The noise deck's comparator part was a hand copy of one input half, with
+  a feedback count that had to be kept in step with the generator. It now
+  instantiates the schematic's comparator and holds ``ck``, ``ck_late`` and
+  ``y`` from outside. Its DC sweep then took 4.8 minutes at 1 mV steps,
+  because every point needs gmin stepping, so it steps by 10 mV.
 
 Controller
 ----------
@@ -240,3 +261,9 @@ The offset row is held at slow, 0.2 V and 0.8 V common mode. At 0.2 V the
 comparator decides the wrong way round at slow (see the comparator
 entries), so the sweep has no valid crossing. No attempt has changed that
 apart from those listed for resolution, which share the cause.
+
+The bisection bench through the column's follower and ramp_gen confirms it
+on 21 mismatch samples at slow: 13 never change their decision at 0.2 V
+between -159 mV and +140 mV, and the other 8 change it at -128 mV to
++137 mV, at a place that moves by 13 mV with the time step (comparator
+note, Offset).

@@ -175,11 +175,14 @@ sf_gain             0.820     0.813     0.824
 col_fs_v            1.407     1.214     1.615
 col_floor_v         0.715     0.696     0.727
 floor_share_pct     0.14      0.05      0.38
-input_noise_mv      1.16      3.43      0.84
+input_noise_mv      4.99      3.43      0.84
 ==================  ========  ========  ========
 
 The noise row applies at typical only. The slow and fast figures come from
-the same deck, and the slow one matters for the comparator (see below).
+the same deck before the comparator's window was measured, with a 10 ns
+window, and the slow one matters for the comparator (see below). The
+typical figure uses the measured window and misses the row (see the next
+section).
 
 Noise estimate
 --------------
@@ -195,8 +198,9 @@ pixel_reset_mv    0.43     kT/C on pd, twice for delta-reset sampling, times
                            the follower's gain. C comes from an ac analysis.
 column_mv         0.20     .noise at the column line, weighted by
                            2(1 - cos 2 pi f dt) for two samples 128 us apart
-comparator_mv     1.00     .noise of an input half, input-referred, for two
-                           halves and two samples, up to 50 MHz
+comparator_mv     4.95     .noise of an input half, input-referred, for two
+                           halves and two samples, up to 1/(2 t) for the
+                           window t that the S-curve gives
 ramp_reset_mv     0.09     kT/C on the ramp node, once for each ramp
 ramp_current_mv   0.35     .noise of the output current, integrated on the
                            ramp node over a 32-step and a 288-step ramp
@@ -214,17 +218,72 @@ Notes on the method:
   the select's noise turns negative.
 - The .noise integral of the reset at ``pd`` read 0.40 mV against 0.43 mV
   from kT/C, so both reset parts use kT/C.
-- The comparator part copies the comparator's input half: six nand2_1
-  units take the input on A with the clock high on B, and twelve nand2_1
-  feedback units drive the same node with their input held at the
-  metastable level, so the loop is open. The input stage is taken to
-  integrate for 10 ns (bandwidth 50 MHz), and the worse of 0.5 V and 1.0 V
-  common mode is kept, the span of the conversions with vrst at 0.5 V. With
-  the earlier stand-in of eight input and four feedback units at 0.3 V and
-  0.8 V this part was 3.4 mV at slow.
+- The comparator part instantiates the schematic's comparator, so its unit
+  counts and loads are those of the generator's output. ``ck`` and
+  ``ck_late`` are held high and ``y`` at the metastable level found by a DC
+  sweep, so the feedback gates onto ``x`` see a fixed input and the loop is
+  open. The worse of 0.5 V and 1.0 V common mode is kept, the span of the
+  conversions with vrst at 0.5 V.
 - Left out: noise folded by the clocked comparator and by the sampling of
   the column, the comparator's regeneration and kickback, and the clamp's
   kT/C, which is sampled once a row and cancels between the two samples.
+
+Comparator noise from an S-curve
+--------------------------------
+
+The .noise analysis cannot say how long the comparator integrates before
+its decision is set, so the window is measured. ``benches/scurve.sp`` puts a
+seeded Gaussian source (trrandom, a new value every 0.9713 ns) in series with
+each comparator input, sized so that its density equals the input-referred
+density of one half from a .noise analysis of the same comparator with its
+loop opened (the density at 100 MHz, above most of the flicker noise). The
+inputs sit behind 1 pF and 20 kohm, in place of the coupling capacitors. A
+noiseless pass finds the trip point, and the input difference then steps
+through eleven levels 0.12 mV apart about it. Every timed decision follows a
+decision 20 mV low, as in a rising ramp. A cumulative Gaussian is fitted to
+the share of decisions with ``q`` high by maximum likelihood, and its sigma
+is the comparator's input-referred noise, both halves together. The window
+t follows from sigma squared = density / t, less the share that the
+sources lose by holding each value.
+
+Run: ``signoff sim signoff/records/noise_scurve.toml scurve --corner tt --at
+cm=0.1`` (``make noise-scurve`` runs both common modes), 0.1 ns step ceiling,
+on the comparator with 16 feedback units, its readers of x and y on ``vpb``
+and an 8 um late-clock capacitor:
+
+====================  ============================
+Figure                tt, cm = 0.1 V
+====================  ============================
+one half's density    2.98e-16 V^2/Hz at 100 MHz
+noiseless trip        -0.9 mV
+fitted trip           -0.92 mV
+sigma, both halves    0.39 mV rms
+window t              1.53 ns
+bandwidth 1/(2 t)     326 MHz
+decisions             8 at each of 11 levels
+====================  ============================
+
+.. image:: scurve.png
+
+The picture shows the share of decisions with ``q`` high (squares) and the
+fitted curve against the input difference less the fitted trip, from -4 to
++4 sigma, with grid lines at every sigma.
+
+The window is 1.5 ns, well short of the 4.3 ns that the noise row needs.
+With 88 decisions the sigma is known to about 25 % and the
+window to about 50 %. The source's 0.97 ns step is close to the window, so
+a shorter window would not be resolved. The noise estimate now integrates
+the comparator's density up to 326 MHz and stays an estimate. It then reads
+``comparator_mv`` 4.95 mV and ``input_noise_mv`` 4.99 mV at typical
+(``signoff sim signoff/column.toml noise --corner tt``, on the comparator of
+main with its readers on vdd), against 1.46 mV and 1.58 mV up to 50 MHz on
+the earlier comparator, so the noise row is missed. The window was measured
+at 0.1 V and is applied at 0.5 V and 1.0 V, where the estimate takes its
+common modes. At 0.35 V one half's density read 2.5e-15 V^2/Hz, eight times
+that at 0.1 V, in the .noise step of the mid-scale run that was stopped. The mid-scale run at 0.35 V was not made (one common mode took 44
+minutes), so ``make noise-scurve`` is kept outside CI. The comparator in
+main has since moved its readers of x and y to a vdd n-well and its
+late-clock capacitor to 4 um, and the S-curve has not been run on it.
 
 Runs
 ----
