@@ -139,13 +139,14 @@ set ramp_current_value = "$&ramp_current_variance"
 
 * COMPARATOR
 * Input-referred noise of one half, twice for the two halves, weighted for both samples and
-* integrated up to 1/(2 t) for the integration window t. The worse of both ends of the
-* crossing range is kept.
+* integrated up to 1/(2 t) for the integration window t. The worst of three points of the
+* crossing range is kept: 0.1 V, where every reset sample is taken, mid-scale, and 0.7 V,
+* above the brightest signal crossing.
 let comparator_band = 1 / (2 * comparator_window)
 set band_value = "$&comparator_band"
 set comparator_value = "0"
 set comparator_failed = "0"
-foreach level 0.5 1.0
+foreach level 0.1 0.35 0.7
   alter vcm dc = $level
   alter vcmn dc = $level
   dc vfb 0 1.05 10m

@@ -58,9 +58,11 @@ Noise
   Both reset parts now use kT/C, with C from an ac analysis.
 - The noise estimate took the comparator to integrate for 10 ns. A
   transient S-curve at 0.1 V and typical gives 1.5 ns (front-end note), and
-  with it the estimate reads 4.99 mV against the 2.4 mV row. Not mended:
-  the comparator must integrate longer before its decision is set, or its
-  input density must fall, and neither has been tried.
+  with it the estimate read 4.99 mV against the 2.4 mV row. The deck still
+  took the comparator at 0.5 V and 1.0 V, the crossings of vrst at 0.5 V,
+  where the input gates' density is highest. At the present crossings
+  (0.1 V, 0.35 V and 0.7 V) it reads 1.90 mV. The window is known only at
+  0.1 V.
 - The S-curve bench at a 1 ns step ceiling gave noiseless decisions at
   0.1 V and typical that changed sign at random from -4 mV to +4 mV, with
   and without a preset low decision before each. At 0.1 ns they change sign

@@ -175,14 +175,13 @@ sf_gain             0.820     0.813     0.824
 col_fs_v            1.407     1.214     1.615
 col_floor_v         0.715     0.696     0.727
 floor_share_pct     0.14      0.05      0.38
-input_noise_mv      4.99      3.43      0.84
+input_noise_mv      1.90      3.31      1.15
 ==================  ========  ========  ========
 
-The noise row applies at typical only. The slow and fast figures come from
-the same deck before the comparator's window was measured, with a 10 ns
-window, and the slow one matters for the comparator (see below). The
-typical figure uses the measured window and misses the row (see the next
-section).
+The noise row applies at typical only. The noise figures come from
+``signoff sim signoff/column.toml noise --corner tt,slow,fast`` with the
+measured 1.53 ns window and the comparator extracted, the others from the
+earlier runs of the ramp and pixel benches.
 
 Noise estimate
 --------------
@@ -198,7 +197,7 @@ pixel_reset_mv    0.43     kT/C on pd, twice for delta-reset sampling, times
                            the follower's gain. C comes from an ac analysis.
 column_mv         0.20     .noise at the column line, weighted by
                            2(1 - cos 2 pi f dt) for two samples 128 us apart
-comparator_mv     4.95     .noise of an input half, input-referred, for two
+comparator_mv     1.81     .noise of an input half, input-referred, for two
                            halves and two samples, up to 1/(2 t) for the
                            window t that the S-curve gives
 ramp_reset_mv     0.09     kT/C on the ramp node, once for each ramp
@@ -222,8 +221,9 @@ Notes on the method:
   counts and loads are those of the generator's output. ``ck`` and
   ``ck_late`` are held high and ``y`` at the metastable level found by a DC
   sweep, so the feedback gates onto ``x`` see a fixed input and the loop is
-  open. The worse of 0.5 V and 1.0 V common mode is kept, the span of the
-  conversions with vrst at 0.5 V.
+  open. The worst of 0.1 V, 0.35 V and 0.7 V common mode is kept, which
+  spans the crossings with vrst at 0.1 V. Mid-scale is the worst at every
+  corner.
 - Left out: noise folded by the clocked comparator and by the sampling of
   the column, the comparator's regeneration and kickback, and the clamp's
   kT/C, which is sampled once a row and cancels between the two samples.
@@ -273,13 +273,13 @@ The window is 1.5 ns, well short of the 4.3 ns that the noise row needs.
 With 88 decisions the sigma is known to about 25 % and the
 window to about 50 %. The source's 0.97 ns step is close to the window, so
 a shorter window would not be resolved. The noise estimate now integrates
-the comparator's density up to 326 MHz and stays an estimate. It then reads
-``comparator_mv`` 4.95 mV and ``input_noise_mv`` 4.99 mV at typical
-(``signoff sim signoff/column.toml noise --corner tt``, on the comparator of
-main with its readers on vdd), against 1.46 mV and 1.58 mV up to 50 MHz on
-the earlier comparator, so the noise row is missed. The window was measured
-at 0.1 V and is applied at 0.5 V and 1.0 V, where the estimate takes its
-common modes. At 0.35 V one half's density read 2.5e-15 V^2/Hz, eight times
+the comparator's density up to 326 MHz and stays an estimate. Taken at
+0.5 V and 1.0 V, the crossing range of vrst at 0.5 V, it read 4.99 mV at
+typical. At the crossing range of vrst at 0.1 V (0.1 V, 0.35 V and 0.7 V)
+it reads ``comparator_mv`` 1.81 mV and ``input_noise_mv`` 1.90 mV at typical
+(``signoff sim signoff/column.toml noise --corner tt``, the present
+comparator extracted), within the row. The window was measured at 0.1 V
+only and is applied at all three common modes. At 0.35 V one half's density read 2.5e-15 V^2/Hz, eight times
 that at 0.1 V, in the .noise step of the mid-scale run that was stopped. The mid-scale run at 0.35 V was not made (one common mode took 44
 minutes), so ``make noise-scurve`` is kept outside CI. The comparator in
 main has since moved its readers of x and y to a vdd n-well and its
