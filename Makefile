@@ -9,7 +9,8 @@ CONTROLLER := $(BUILD)/controller/controller.so
 PYTHON ?= python3
 JOBS ?= 3
 
-.PHONY: all netlists controller layouts pictures conversion test crossings reset-mismatch noise-scurve clean
+.PHONY: all netlists controller layouts pictures conversion convergence convergence-column convergence-overload \
+	convergence-resolution test crossings reset-mismatch noise-scurve clean
 
 all: netlists controller layouts
 
@@ -55,6 +56,13 @@ doc/layout_%.png: $(BUILD)/layout/%.gds layout/picture.py
 # one conversion run at the typical corner: three flash levels, codes printed
 conversion: all
 	signoff sim signoff/column.toml column --corner tt
+
+# TIME-STEP CONVERGENCE
+# Reruns the column bench's three conversions under each solver setting at typical. The first
+# line leaves the corner's header and netlist for the study; its own figures may miss a row.
+convergence: all
+	-signoff sim signoff/column.toml column --corner tt
+	$(PYTHON) -m naha_column.convergence
 
 # TESTS AND SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

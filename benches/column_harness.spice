@@ -1,5 +1,11 @@
 * the including deck defines iflash (pd to vss) and vstart (start_source)
 
+* The default gmin of 1 pS across the photodiode would droop the column by about 96 mV/ms,
+* more than the diode's own leakage below about 50 C.
+.option gmin=1e-15
+
+.param vrst=0.5
+
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvdd18 vdd18 0 {vdd18}
@@ -8,7 +14,7 @@ vvss vss 0 0
 
 * BIAS CURRENT AND RESET LEVEL
 ibias vdd33 ibias 0.5u
-vvrst vrst_source 0 0.5
+vvrst vrst_source 0 {vrst}
 rvrst vrst_source vrst 1k
 cvrst vrst 0 10p
 

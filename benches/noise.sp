@@ -1,5 +1,7 @@
 naha-column input-referred noise of both samples, an estimate from .noise
 .option num_threads=1
+* keep gmin far below the photodiode's own leakage
+.option gmin=1e-15
 
 * This is an estimate. ngspice has no periodic noise analysis, so the figure leaves out:
 * noise folded by the clocked comparator and the sampling of the column, the comparator's

@@ -1,5 +1,7 @@
 naha-column pixel readout: dark level, follower gain, full scale and floor
 .option num_threads=1
+* keep gmin far below the photodiode's own leakage
+.option gmin=1e-15
 
 .param iflash=3.72n ioverload=6n
 

@@ -19,12 +19,16 @@ VECTORS = ["clk", "col", "ramp", "clamp_in", "cmp_en_in", "decision", "valid", "
 
 @dataclass
 class Row:
-    signal_v: float            # column line when the clamp opens
-    reset_v: float             # column line when the signal ramp starts
+    signal_v: float            # column line at the reset ramp's crossing
+    reset_v: float             # column line at the signal ramp's crossing
     lsb_v: float               # ramp rise a step over the signal ramp
     reset_count: int
     code: int
     over: bool
+    signal_droop_v: float = 0.0    # fall of the column from the clamp's release to the reset ramp's crossing
+    signal_droop_s: float = 0.0
+    reset_droop_v: float = 0.0     # fall from the signal ramp's start to its crossing
+    reset_droop_s: float = 0.0
 
     @property
     def ideal(self):
@@ -51,6 +55,14 @@ def _decisions(time, decision, start, step, count):
     """Decision for counts 0..count-1, sampled just after the edge that ends each step."""
     sample_times = start + (np.arange(count) + 1) * step + 0.1 * step
     return value_at(time, decision, sample_times) > LOGIC_THRESHOLD
+
+
+def _crossing(time, decision, start, step, count):
+    """Count of the first step whose decision says ramp above column (the last step if none does),
+    and the instant of that step's evaluation, in the low half of its clock."""
+    crossed = np.nonzero(_decisions(time, decision, start, step, count))[0]
+    found = int(crossed[0]) if crossed.size else count - 1
+    return found, start + (found + 0.75) * step
 
 
 def measure_rows(table):
@@ -87,18 +99,23 @@ def measure_rows(table):
             raise WaveformError("too few samples of the ramp inside a signal ramp")
         slope = np.polyfit(time[inside], table["ramp"][inside], 1)[0]
 
-        reset_decisions = _decisions(time, table["decision"], reset_window[0], reset_step, RESET_STEPS)
-        crossed = np.nonzero(reset_decisions)[0]
-        reset_count = int(crossed[0]) if crossed.size else RESET_STEPS - 1
+        # Each level is read where its ramp crossed, since the converter compares exactly those.
+        reset_count, reset_crossing = _crossing(time, table["decision"], reset_window[0], reset_step, RESET_STEPS)
+        _, signal_crossing = _crossing(time, table["decision"], signal_window[0], signal_step, SIGNAL_STEPS)
+        column_at = lambda instant: float(value_at(time, table["col"], instant)[0])
 
         bits = [value_at(time, table[f"code{bit}"], code_time)[0] > LOGIC_THRESHOLD for bit in range(8)]
         rows.append(Row(
-            signal_v=float(value_at(time, table["col"], opens[-1])[0]),
-            reset_v=float(value_at(time, table["col"], signal_window[0])[0]),
+            signal_v=column_at(reset_crossing),
+            reset_v=column_at(signal_crossing),
             lsb_v=float(slope * signal_step),
             reset_count=reset_count,
             code=sum(int(bit) << position for position, bit in enumerate(bits)),
             over=bool(value_at(time, table["over"], code_time)[0] > LOGIC_THRESHOLD),
+            signal_droop_v=column_at(opens[-1]) - column_at(reset_crossing),
+            signal_droop_s=reset_crossing - opens[-1],
+            reset_droop_v=column_at(signal_window[0]) - column_at(signal_crossing),
+            reset_droop_s=signal_crossing - signal_window[0],
         ))
         index += 2
 
@@ -131,6 +148,11 @@ def figures(rows, expected):
         result[f"code_{number}"] = row.code
         result[f"ideal_{number}"] = row.ideal
         result[f"reset_count_{number}"] = row.reset_count
+        result[f"droop_signal_mv_{number}"] = 1e3 * row.signal_droop_v
+        result[f"droop_reset_mv_{number}"] = 1e3 * row.reset_droop_v
+        # V/s is mV/ms
+        result[f"droop_signal_mv_ms_{number}"] = row.signal_droop_v / row.signal_droop_s
+        result[f"droop_reset_mv_ms_{number}"] = row.reset_droop_v / row.reset_droop_s
     return result
 
 
