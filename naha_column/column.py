@@ -150,9 +150,11 @@ def figures(rows, expected):
         result[f"reset_count_{number}"] = row.reset_count
         result[f"droop_signal_mv_{number}"] = 1e3 * row.signal_droop_v
         result[f"droop_reset_mv_{number}"] = 1e3 * row.reset_droop_v
-        # V/s is mV/ms
-        result[f"droop_signal_mv_ms_{number}"] = row.signal_droop_v / row.signal_droop_s
-        result[f"droop_reset_mv_ms_{number}"] = row.reset_droop_v / row.reset_droop_s
+
+    # fastest droop of any ramp, with its sign
+    rates = [row.signal_droop_v / row.signal_droop_s for row in rows]
+    rates += [row.reset_droop_v / row.reset_droop_s for row in rows]
+    result["droop_mv_ms"] = max(rates, key=abs)      # V/s is mV/ms
     return result
 
 

@@ -211,11 +211,14 @@ def test_drooping_column_gives_no_error():
     assert [row.code for row in rows] == [25, 131, 231]
     assert [row.reset_count for row in rows] == [16, 15, 17]
     assert result["code_error_lsb"] < 0.01
-    for number in (1, 2, 3):
-        assert result[f"droop_signal_mv_ms_{number}"] == pytest.approx(250.0, rel=0.01)
-        assert result[f"droop_reset_mv_ms_{number}"] == pytest.approx(250.0, rel=0.01)
+    for row in rows:
+        assert row.signal_droop_v / row.signal_droop_s == pytest.approx(250.0, rel=0.01)
+        assert row.reset_droop_v / row.reset_droop_s == pytest.approx(250.0, rel=0.01)
     assert result["droop_signal_mv_1"] == pytest.approx(250.0 * (2 + 16.75) * STEP * 1e3, rel=0.02)
+    assert result["droop_signal_mv_2"] == pytest.approx(250.0 * (2 + 15.75) * STEP * 1e3, rel=0.02)
+    assert result["droop_signal_mv_3"] == pytest.approx(250.0 * (2 + 17.75) * STEP * 1e3, rel=0.02)
     assert result["droop_reset_mv_3"] == pytest.approx(250.0 * 248.75 * STEP * 1e3, rel=0.02)
+    assert result["droop_mv_ms"] == pytest.approx(250.0, rel=0.01)
 
     # the column at the clamp's release and at the signal ramp's start, as the ideal once took it
     time = table["time"]
@@ -230,7 +233,8 @@ def test_droop_does_not_change_a_flat_column():
     specs = [(1.55, 16, 41, 0), (1.34, 15, 146, 0), (1.14, 17, 248, 0)]
     result = column.figures(column.measure_rows(drooping_rows(specs, 0.0)), 3)
     assert result["code_error_lsb"] < 0.01
-    assert abs(result["droop_reset_mv_2"]) < 1e-6
+    for number in (1, 2, 3):
+        assert abs(result[f"droop_signal_mv_{number}"]) < 1e-6 and abs(result[f"droop_reset_mv_{number}"]) < 1e-6
 
 
 @pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
