@@ -18,6 +18,7 @@ SETTINGS = [
     ("default_20n", "", None),
     ("reltol_1e-4_20n", ".option reltol=1e-4", None),
     ("charge_20n", ".option reltol=1e-4 chgtol=1e-16 abstol=1e-14", None),
+    ("truncation_20n", ".option reltol=1e-4 chgtol=1e-16 abstol=1e-14 trtol=1", None),
     ("gear_20n", ".option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-14", None),
     ("default_2n", "", "2n"),
     ("default_1n", "", "1n"),
@@ -33,7 +34,8 @@ def tran_line(ceiling):
 def drift(table):
     """Largest change of inp - col and inn - ramp from one evaluation to the next inside the ramps,
     less its median, and the largest sum of such changes over a ramp, in mV. Both are read just
-    before each falling clock edge, while the comparator is idle."""
+    before each falling clock edge, while the comparator is idle, so a change is charge that the
+    floating input gained or lost."""
     time = table["time"]
     falls = edges(time, table["clk"], 0.5 * (table["clk"].max() + table["clk"].min()), rising=False) - 10e-9
     result = {}
@@ -44,7 +46,8 @@ def drift(table):
             if instants.size < 3:
                 raise WaveformError(f"fewer than three evaluations in the ramp at {start:.4g} s")
             difference = value_at(time, table[node], instants) - value_at(time, table[reference], instants)
-            changes = np.diff(difference)
+            # The first evaluation of a ramp kicks both inputs for real, so its change is left out.
+            changes = np.diff(difference)[1:]
             changes -= np.median(changes)
             step_worst = max(step_worst, float(np.max(np.abs(changes))))
             sum_worst = max(sum_worst, float(np.max(np.abs(np.cumsum(changes)))))
@@ -53,11 +56,35 @@ def drift(table):
     return result
 
 
-def study(settings, header, netlist, folder, parallel):
+def finished_jobs(folder):
+    """The jobs of an earlier run of one setting, checked as a fresh run is. CPU times come from the logs."""
+    jobs = []
+    for number, flash in enumerate(conversion.FLASHES, start=1):
+        job = conversion.Job(folder / f"level{number}", flash)
+        conversion.check_job(job, 0)
+        job.cpu_seconds = job.values.get("cpu_s", float("nan"))
+        jobs.append(job)
+    return jobs
+
+
+def study(settings, header, netlist, folder, parallel, again=False, params=None):
+    """Every job of every setting from one pool, then a table line for each setting."""
+    if again:
+        groups = {name: finished_jobs(folder / name) for name, _, _ in settings}
+        failures = {}
+    else:
+        groups = {name: conversion.prepare(folder / name, header, netlist, tran=tran_line(ceiling), options=options,
+                                         params=params)
+                  for name, options, ceiling in settings}
+        failures = conversion.run([job for jobs in groups.values() for job in jobs], parallel)
+
     lines = []
-    for name, options, ceiling in settings:
-        jobs = conversion.run_jobs(folder / name, header, netlist, tran=tran_line(ceiling), options=options,
-                                   parallel=parallel)
+    for name, jobs in groups.items():
+        failed = [failures[job.folder] for job in jobs if job.folder in failures]
+        if failed:
+            lines.append(f"{name:18s} | failed: {failed[0]}")
+            print(lines[-1], flush=True)
+            continue
         result = conversion.measure(jobs)
         wander = {}
         for job in jobs:
@@ -71,7 +98,7 @@ def study(settings, header, netlist, folder, parallel):
                 f"{wander['inn_step_mv']:.3f} / {wander['inn_sum_mv']:.2f} | {cpu:.0f}")
         print(line, flush=True)
         lines.append(line)
-    return lines
+    return lines, failures
 
 
 def main(argv=None):
@@ -82,6 +109,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, default=Path("build/convergence"))
     parser.add_argument("--parallel", type=int, default=3)
+    parser.add_argument("--vrst", help="reset level in V in place of the harness's own")
+    parser.add_argument("--again", action="store_true", help="measure the tables of an earlier study again, running nothing")
     args = parser.parse_args(argv)
 
     given = args.run / "spec" / "column" / args.corner
@@ -98,15 +127,17 @@ def main(argv=None):
     if unknown:
         print(f"convergence: no setting {', '.join(unknown)}; settings are {', '.join(names)}", file=sys.stderr)
         return 1
-    chosen = [setting for setting in SETTINGS if not args.only or setting[0] in args.only]
+    by_name = {setting[0]: setting for setting in SETTINGS}
+    chosen = [by_name[name] for name in args.only] if args.only else SETTINGS
 
     print("setting | codes (ideals) | reset counts | code_error_lsb | inp step / sum mV | inn step / sum mV | CPU s a job")
     try:
-        study(chosen, header.resolve(), netlist.resolve(), args.out.resolve(), args.parallel)
+        _, failures = study(chosen, header.resolve(), netlist.resolve(), args.out.resolve(), args.parallel, args.again,
+                            {"vrst": args.vrst} if args.vrst else None)
     except (conversion.JobError, WaveformError, ValueError) as error:
         print(f"convergence: {error}", file=sys.stderr)
         return 1
-    return 0
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

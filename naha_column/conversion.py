@@ -30,7 +30,8 @@ class JobError(RuntimeError):
 @dataclass
 class Job:
     folder: Path
-    flash: str
+    flash: str = ""
+    deck: str = "column.sp"
     cpu_seconds: float = 0.0
     values: dict = field(default_factory=dict)
 
@@ -60,8 +61,9 @@ def _inline(text):
     return INCLUDE.sub(expand, text)
 
 
-def job_deck(header, netlist, flash, tran=None, options=None):
-    """The column deck for one flash level. tran and options replace its .tran line and add .option lines."""
+def job_deck(header, netlist, flash, tran=None, options=None, params=None):
+    """The column deck for one flash level. tran replaces its .tran line, options its solver .option
+    line, and params (name to value) follow the harness's own, which they override."""
     text = _inline(DECK.read_text())
     for name, value in (("$SIGNOFF_HEADER", f'"{header}"'), ("$SIGNOFF_NETLIST", f'"{netlist}"'), ("$FLASH", flash)):
         text = text.replace(name, str(value))
@@ -73,6 +75,11 @@ def job_deck(header, netlist, flash, tran=None, options=None):
         text, count = SOLVER.subn(lambda match: match[1] + (options or "* no solver options"), text)
         if count != 1:
             raise ValueError(f"{DECK} holds no .option line under its SOLVER label")
+    if params:
+        lines = "".join(f".param {name}={value}\n" for name, value in params.items())
+        text, count = re.subn(r"(?m)^\* SOLVER\n", lambda match: lines + match[0], text)
+        if count != 1:
+            raise ValueError(f"{DECK} holds no SOLVER label")
     return text
 
 
@@ -83,24 +90,29 @@ def stop_time(deck):
     return seconds(match[2])
 
 
-def run_jobs(folder, header, netlist, flashes=FLASHES, tran=None, options=None, parallel=3):
-    """Run one job for each flash level, parallel at a time, and check that each ran to its end."""
-    folder = Path(folder)
-    jobs, waiting, running, failures = [], [], {}, []
+def prepare(folder, header, netlist, flashes=FLASHES, tran=None, options=None, params=None):
+    """A folder and a deck for each flash level, with nothing left of an earlier run."""
+    jobs = []
     for number, flash in enumerate(flashes, start=1):
-        job = Job(folder / f"level{number}", flash)
+        job = Job(Path(folder) / f"level{number}", flash)
         job.folder.mkdir(parents=True, exist_ok=True)
         for stale in (job.table, job.log):
             stale.unlink(missing_ok=True)
-        (job.folder / "column.sp").write_text(job_deck(header, netlist, flash, tran, options))
+        (job.folder / "column.sp").write_text(job_deck(header, netlist, flash, tran, options, params))
         jobs.append(job)
-        waiting.append(job)
+    return jobs
 
+
+def run(jobs, parallel=3, check=None):
+    """Run the jobs, parallel at a time in the order given, and check each (by default as column
+    jobs). Returns the failures by folder."""
+    check = check or check_job
+    waiting, running, failures = list(jobs), {}, {}
     while waiting or running:
         while waiting and len(running) < parallel:
             job = waiting.pop(0)
             with open(job.log, "w") as log:
-                process = subprocess.Popen(["ngspice", "-b", "column.sp"], cwd=job.folder, stdout=log,
+                process = subprocess.Popen(["ngspice", "-b", job.deck], cwd=job.folder, stdout=log,
                                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
             running[process.pid] = (job, process)
         pid, status, usage = os.wait4(-1, 0)
@@ -108,20 +120,29 @@ def run_jobs(folder, header, netlist, flashes=FLASHES, tran=None, options=None, 
             continue
         job, process = running.pop(pid)
         job.cpu_seconds = usage.ru_utime + usage.ru_stime
+        with open(job.log, "a") as log:
+            log.write(f"cpu_s = {job.cpu_seconds:.1f}\n")
         code = os.waitstatus_to_exitcode(status)
         process.returncode = code
         try:
-            check_job(job, code)
+            check(job, code)
         except JobError as error:
-            failures.append(str(error))
+            failures[job.folder] = str(error)
+    return failures
 
+
+def run_jobs(folder, header, netlist, flashes=FLASHES, tran=None, options=None, params=None, parallel=3):
+    """One job for each flash level, each checked to have run to its end."""
+    jobs = prepare(folder, header, netlist, flashes, tran, options, params)
+    failures = run(jobs, parallel)
     if failures:
-        raise JobError("; ".join(failures))
+        raise JobError("; ".join(failures.values()))
     return jobs
 
 
 def check_job(job, code):
     text = job.log.read_text(errors="replace") if job.log.exists() else ""
+    stop = stop_time((job.folder / job.deck).read_text())
     if code != 0:
         raise JobError(f"ngspice exited with {code} in {job.folder}")
     bad = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
@@ -129,7 +150,6 @@ def check_job(job, code):
         raise JobError(f"{job.folder}: {bad[0]}")
     for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\b", text):
         job.values[name.lower()] = float(value)
-    stop = stop_time((job.folder / "column.sp").read_text())
     if "row_power_w" not in job.values or job.values.get("end_time", 0.0) < stop * 0.999:
         raise JobError(f"{job.folder}: the transient stopped before {stop:g} s or measured no power")
     if not job.table.exists():
@@ -149,10 +169,37 @@ def measure(jobs):
     return result
 
 
+def summary(text):
+    """Table of the codes, ideals and reset counts among the figures that a column run printed.
+    Raises ValueError when a figure of the table is missing, which means the conversion did not run."""
+    values = {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\b", text)}
+    lines = ["level  flash  reset count  code   ideal  error LSB"]
+    for number, flash in enumerate(FLASHES, start=1):
+        names = [f"reset_count_{number}", f"code_{number}", f"ideal_{number}"]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise ValueError(f"no {', '.join(missing)} among the figures")
+        count, code, ideal = (values[name] for name in names)
+        lines.append(f"{number:5d}  {flash:>5s}  {count:11.0f}  {code:4.0f}  {ideal:6.2f}  {abs(code - ideal):9.2f}")
+    extras = [f"{name} {values[name]:g}" for name in ("converted", "code_error_lsb", "lsb_mv", "droop_signal_mv",
+                                                        "droop_reset_mv", "power_uw", "wall_s") if name in values]
+    return "\n".join(lines + [", ".join(extras)])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--parallel", type=int, default=3, help="ngspice jobs at a time")
+    parser.add_argument("--parallel", type=int, default=int(os.environ.get("NAHA_COLUMN_JOBS", 3)),
+                        help="ngspice jobs at a time (default: NAHA_COLUMN_JOBS, else 3)")
+    parser.add_argument("--summary", type=Path, metavar="LOG",
+                        help="print the table of codes from the figures in LOG, running nothing")
     args = parser.parse_args(argv)
+    if args.summary:
+        try:
+            print(summary(args.summary.read_text()))
+        except (OSError, ValueError) as error:
+            print(f"conversion: {error}; the conversion did not run to its end", file=sys.stderr)
+            return 1
+        return 0
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))

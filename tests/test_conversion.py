@@ -82,3 +82,20 @@ def test_job_with_two_rows_fails(tmp_path):
 def test_main_without_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert conversion.main([]) != 0
+
+
+def test_summary_lists_the_three_conversions(tmp_path, capsys):
+    log = tmp_path / "command.log"
+    log.write_text("converted = 1\ncode_error_lsb = 0.5\n" + "".join(
+        f"code_{n} = {code}\nideal_{n} = {code + 0.5}\nreset_count_{n} = 16\n" for n, code in ((1, 36), (2, 136), (3, 236))))
+    assert conversion.main(["--summary", str(log)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[1].split() == ["1", "0.4n", "16", "36", "36.50", "0.50"]
+    assert len(printed) == 5
+
+
+def test_summary_of_a_run_that_stopped_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("conversion: ngspice exited with 1\n")
+    assert conversion.main(["--summary", str(log)]) != 0
+    assert conversion.main(["--summary", str(tmp_path / "none.log")]) != 0

@@ -1,0 +1,124 @@
+"""Time-step convergence of a plain-deck bench: its signoff run deck rerun under each solver setting."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from naha_column import conversion
+
+# name, .option line, .tran line with {stop} for the deck's own stop time
+SETTINGS = {
+    "overload": [
+        ("default_20n", "", ".tran 20n {stop}"),
+        ("charge_20n", ".option reltol=1e-4 chgtol=1e-16 abstol=1e-14", ".tran 20n {stop}"),
+        ("truncation_20n", ".option reltol=1e-4 chgtol=1e-16 abstol=1e-14 trtol=1", ".tran 20n {stop}"),
+        ("default_2n", "", ".tran 20n {stop} 0 2n"),
+        ("default_1n", "", ".tran 20n {stop} 0 1n"),
+    ],
+    "resolution": [
+        ("ceiling_0.5n", "", ".tran 0.1n {stop} 0 0.5n"),
+        ("ceiling_0.2n", "", ".tran 0.1n {stop} 0 0.2n"),
+        ("ceiling_0.1n", "", ".tran 0.1n {stop}"),
+        ("ceiling_0.05n", "", ".tran 0.1n {stop} 0 0.05n"),
+        ("ceiling_0.02n", "", ".tran 0.1n {stop} 0 0.02n"),
+        ("charge_0.1n", ".option reltol=1e-4 chgtol=1e-16 abstol=1e-14", ".tran 0.1n {stop}"),
+    ],
+}
+FIGURES = {
+    "overload": ["inp_max_v", "inn_max_v", "input_min_v", "col_min_v", "overload_code"],
+    "resolution": ["resolution_ns"],
+}
+POST = {"resolution": [sys.executable, "-m", "naha_column.delay", "resolution.dat"]}
+TRAN = re.compile(r"(?im)^\.tran\s+(\S+)\s+(\S+).*$")
+
+
+def variant(deck, options, tran):
+    """The deck with its .tran line replaced and the options placed just above it."""
+    match = TRAN.search(deck)
+    if not match or len(TRAN.findall(deck)) != 1:
+        raise ValueError("the deck holds no single .tran line")
+    line = tran.format(stop=match[2])
+    return deck[:match.start()] + (options + "\n" if options else "") + line + deck[match.end():]
+
+
+def checker(bench, vdd):
+    def check(job, code):
+        if code != 0:
+            raise conversion.JobError(f"ngspice exited with {code} in {job.folder}")
+        text = job.log.read_text(errors="replace")
+        bad = [line.strip() for line in text.splitlines() if conversion.FAILURE.search(line)]
+        if bad:
+            raise conversion.JobError(f"{job.folder}: {bad[0]}")
+        if bench in POST:
+            post = subprocess.run(POST[bench] + ["--vdd", str(vdd)], cwd=job.folder, capture_output=True, text=True,
+                                  env={**os.environ, "PYTHONPATH": str(conversion.ROOT)})
+            (job.folder / "post.log").write_text(post.stdout + post.stderr)
+            if post.returncode != 0:
+                raise conversion.JobError(f"{job.folder}: {post.stderr.strip()}")
+            text += post.stdout
+        for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({conversion.NUMBER})\b", text):
+            job.values[name.lower()] = float(value)
+        missing = [name for name in FIGURES[bench] if name not in job.values]
+        if missing:
+            raise conversion.JobError(f"{job.folder}: no {', '.join(missing)} printed")
+    return check
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(SETTINGS))
+    parser.add_argument("--point", default="tt", help="run folder of the corner and values, as signoff names it")
+    parser.add_argument("--run", type=Path, help="signoff run folder of the bench (default build/signoff/column.sim.BENCH)")
+    parser.add_argument("--only", nargs="*", help="settings to run, by name (default: all)")
+    parser.add_argument("--out", type=Path, default=Path("build/convergence"))
+    parser.add_argument("--parallel", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    run = args.run or Path(f"build/signoff/column.sim.{args.bench}")
+    given = run / "spec" / args.bench / args.point
+    deck, startup = given / "run.sp", run / "spice" / ".spiceinit"
+    missing = [str(path) for path in (deck, startup) if not path.exists()]
+    if missing:
+        print(f"deck_convergence: no {', '.join(missing)}; run the bench through signoff first", file=sys.stderr)
+        return 1
+    os.environ["SPICE_USERINIT_DIR"] = str(startup.parent.resolve())
+    text = deck.read_text()
+    # signoff repeats the corner's parameters below the deck's own, so the last line holds
+    rails = re.findall(r"(?m)^\.param vdd=(\S+)", text)
+
+    settings = SETTINGS[args.bench]
+    if args.only:
+        unknown = set(args.only) - {name for name, _, _ in settings}
+        if unknown:
+            print(f"deck_convergence: no setting {', '.join(sorted(unknown))}", file=sys.stderr)
+            return 1
+        settings = [setting for setting in settings if setting[0] in args.only]
+
+    jobs = []
+    for name, options, tran in settings:
+        folder = (args.out / f"{args.bench}_{args.point}" / name).resolve()
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        for extra in given.glob("*.spice"):
+            shutil.copy(extra, folder)
+        (folder / "run.sp").write_text(variant(text, options, tran))
+        jobs.append(conversion.Job(folder, deck="run.sp"))
+    failures = conversion.run(jobs, args.parallel, checker(args.bench, rails[-1] if rails else 1.0))
+
+    print(" | ".join(["setting"] + FIGURES[args.bench] + ["CPU s"]))
+    for (name, _, _), job in zip(settings, jobs):
+        if job.folder in failures:
+            print(f"{name} | failed: {failures[job.folder]}")
+            continue
+        figures = [f"{job.values[figure]:.4g}" for figure in FIGURES[args.bench]]
+        print(" | ".join([name] + figures + [f"{job.cpu_seconds:.0f}"]), flush=True)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
