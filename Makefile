@@ -53,9 +53,13 @@ doc/layout_%.png: $(BUILD)/layout/%.gds layout/picture.py
 	$(PICTURE_PYTHON) layout/picture.py $< $@
 
 # MAIN JOB
-# one conversion run at the typical corner: three flash levels, codes printed
+# Three conversions at typical and a table of their codes. A missed row makes signoff sim exit
+# non-zero, which is not a failure of this target, so only a conversion that did not run fails it.
+COLUMN_RUN := $(BUILD)/signoff/column.sim.column/spec/column/tt
+
 conversion: all
-	signoff sim signoff/column.toml column --corner tt
+	@signoff sim signoff/column.toml column --corner tt || echo "(signoff sim exited non-zero: a row missed or the run failed)"
+	@$(PYTHON) -m naha_column.conversion --summary $(COLUMN_RUN)/command.log
 
 # TIME-STEP CONVERGENCE
 # Reruns the column bench's three conversions under each solver setting at typical. The first

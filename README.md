@@ -76,7 +76,12 @@ Two commands do all the set-up on a fresh machine with the tools below:
 ```
 make conversion     # builds the netlists and the controller, runs three conversions at typical, prints the codes
 make test           # builds everything, runs pytest and `signoff run` on every configuration, prints signoff/pending
+make convergence    # reruns the column bench's time-step convergence study at typical (doc/convergence.rst)
 ```
+
+The column bench runs its three conversions as three ngspice jobs side by
+side, one flash level each, so it takes three cores for the time of one
+conversion.
 
 `.ci/run` installs the Python packages of requirements.txt and calls
 `make test`. In a fresh clone with an empty HOME on 8 cores it took 1650 s
