@@ -4,7 +4,7 @@
 * more than the diode's own leakage below about 50 C.
 .option gmin=1e-15
 
-.param vrst=0.5
+.param vrst=0.1
 
 * SUPPLIES
 vvdd vdd 0 {vdd}

@@ -9,11 +9,10 @@ iflash pd vss pwl(0 0 4u 0 4.01u 12n 9u 12n 9.01u 0)
 vstart start_source 0 pwl(0 0 10.1u 0 10.11u 1 10.5u 1 10.51u 0)
 
 .save xcol.inp xcol.inn col valid code0 code1 code2 code3 code4 code5 code6 code7 over
-* This deck keeps the 20 ns ceiling on the time step. With the column's 2 ns ceiling it did
-* not finish in 20 minutes. Its figures are voltage extremes, and every decision of the
-* overexposed row's signal ramp has hundreds of mV of overdrive, but a small-overdrive
-* decision of its reset ramp can come out at random (see the column deck).
-.tran 20n 1160u
+* SOLVER
+* the column deck's converged setting, so that the reset ramp's small-overdrive decisions hold
+.option method=trap
+.tran 20n 1160u 0 2n
 
 .control
 run
