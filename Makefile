@@ -55,18 +55,30 @@ doc/layout_%.png: $(BUILD)/layout/%.gds layout/picture.py
 # MAIN JOB
 # Three conversions at typical and a table of their codes. A missed row makes signoff sim exit
 # non-zero, which is not a failure of this target, so only a conversion that did not run fails it.
-COLUMN_RUN := $(BUILD)/signoff/column.sim.column/spec/column/tt
+JOBS ?= 2
+COLUMN_RUN := $(BUILD)/signoff/column.sim.column
 
 conversion: all
-	@signoff sim signoff/column.toml column --corner tt || echo "(signoff sim exited non-zero: a row missed or the run failed)"
-	@$(PYTHON) -m naha_column.conversion --summary $(COLUMN_RUN)/command.log
+	@NAHA_COLUMN_JOBS=$(JOBS) signoff sim signoff/column.toml column --corner tt -j $(JOBS) \
+		|| echo "(signoff sim exited non-zero: a row missed or the run failed)"
+	@$(PYTHON) -m naha_column.conversion --summary $(COLUMN_RUN)/spec/column/tt/command.log
 
 # TIME-STEP CONVERGENCE
-# Reruns the column bench's three conversions under each solver setting at typical. The first
-# line leaves the corner's header and netlist for the study; its own figures may miss a row.
-convergence: all
-	-signoff sim signoff/column.toml column --corner tt
-	$(PYTHON) -m naha_column.convergence
+# Each study reruns its bench's signoff deck at typical under every solver setting. The signoff
+# run only leaves the corner's header, netlist and deck, so its own rows may miss.
+convergence: convergence-column convergence-overload convergence-resolution
+
+convergence-column: all
+	-NAHA_COLUMN_JOBS=$(JOBS) signoff sim signoff/column.toml column --corner tt -j $(JOBS)
+	NAHA_COLUMN_JOBS=$(JOBS) $(PYTHON) -m naha_column.convergence
+
+convergence-overload: all
+	-signoff sim signoff/column.toml overload --corner tt -j $(JOBS)
+	$(PYTHON) -m naha_column.deck_convergence overload --parallel $(JOBS)
+
+convergence-resolution: all
+	-signoff sim signoff/column.toml resolution --corner tt --at cm_frac=0.25 -j $(JOBS)
+	$(PYTHON) -m naha_column.deck_convergence resolution --point tt_cm_frac_0.25 --parallel $(JOBS)
 
 # TESTS AND SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

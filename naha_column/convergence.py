@@ -56,25 +56,42 @@ def drift(table):
     return result
 
 
-def finished_jobs(folder):
+def wrong_decisions(table, margin=5e-3):
+    """Decisions in the ramps that disagree with the sign of inn - inp at their evaluation, where
+    that difference is larger than margin in V."""
+    time = table["time"]
+    rises = edges(time, table["clk"], 0.5 * (table["clk"].max() + table["clk"].min()), rising=True)
+    step = float(np.median(np.diff(rises)))
+    wrong = 0
+    for start, stop in column._ramp_windows(time, table["cmp_en_in"]):
+        count = int(round((stop - start) / step))
+        instants = start + (np.arange(count) + 0.75) * step
+        difference = value_at(time, table["inn"], instants) - value_at(time, table["inp"], instants)
+        decided = column._decisions(time, table["decision"], start, step, count)
+        wrong += int(np.count_nonzero((decided != (difference > 0)) & (np.abs(difference) > margin)))
+    return wrong
+
+
+def finished_jobs(folder, levels):
     """The jobs of an earlier run of one setting, checked as a fresh run is. CPU times come from the logs."""
     jobs = []
-    for number, flash in enumerate(conversion.FLASHES, start=1):
-        job = conversion.Job(folder / f"level{number}", flash)
+    for number in levels:
+        job = conversion.Job(folder / f"level{number}", conversion.FLASHES[number - 1])
         conversion.check_job(job, 0)
         job.cpu_seconds = job.values.get("cpu_s", float("nan"))
         jobs.append(job)
     return jobs
 
 
-def study(settings, header, netlist, folder, parallel, again=False, params=None):
+def study(settings, header, netlist, folder, parallel, again=False, params=None, levels=(1, 2, 3)):
     """Every job of every setting from one pool, then a table line for each setting."""
+    flashes = [conversion.FLASHES[number - 1] for number in levels]
     if again:
-        groups = {name: finished_jobs(folder / name) for name, _, _ in settings}
+        groups = {name: finished_jobs(folder / name, levels) for name, _, _ in settings}
         failures = {}
     else:
-        groups = {name: conversion.prepare(folder / name, header, netlist, tran=tran_line(ceiling), options=options,
-                                         params=params)
+        groups = {name: conversion.prepare(folder / name, header, netlist, flashes, tran=tran_line(ceiling),
+                                         options=options, params=params, levels=levels)
                   for name, options, ceiling in settings}
         failures = conversion.run([job for jobs in groups.values() for job in jobs], parallel)
 
@@ -90,12 +107,14 @@ def study(settings, header, netlist, folder, parallel, again=False, params=None)
         for job in jobs:
             for key, value in drift(read_table(job.table)).items():
                 wander[key] = max(wander.get(key, 0.0), value)
-        codes = " ".join(f"{result[f'code_{n}']} ({result[f'ideal_{n}']:.2f})" for n in (1, 2, 3))
-        counts = " ".join(str(result[f"reset_count_{n}"]) for n in (1, 2, 3))
+        numbers = range(1, len(jobs) + 1)
+        codes = " ".join(f"{result[f'code_{n}']} ({result[f'ideal_{n}']:.2f})" for n in numbers)
+        counts = " ".join(str(result[f"reset_count_{n}"]) for n in numbers)
+        wrong = sum(wrong_decisions(read_table(job.table)) for job in jobs)
         cpu = max(job.cpu_seconds for job in jobs)
         line = (f"{name:18s} | {codes} | {counts} | {result['code_error_lsb']:.2f} | "
                 f"{wander['inp_step_mv']:.3f} / {wander['inp_sum_mv']:.2f} | "
-                f"{wander['inn_step_mv']:.3f} / {wander['inn_sum_mv']:.2f} | {cpu:.0f}")
+                f"{wander['inn_step_mv']:.3f} / {wander['inn_sum_mv']:.2f} | {wrong} | {cpu:.0f}")
         print(line, flush=True)
         lines.append(line)
     return lines, failures
@@ -108,7 +127,10 @@ def main(argv=None):
                         help="signoff run folder of the column bench, for its header, netlist and start-up file")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, default=Path("build/convergence"))
-    parser.add_argument("--parallel", type=int, default=3)
+    parser.add_argument("--parallel", type=int, default=int(os.environ.get("NAHA_COLUMN_JOBS", 3)),
+                        help="ngspice jobs at a time (default: NAHA_COLUMN_JOBS, else 3)")
+    parser.add_argument("--levels", type=int, nargs="*", default=[1, 2, 3], choices=[1, 2, 3],
+                        help="flash levels to run, by number (default: all three)")
     parser.add_argument("--vrst", help="reset level in V in place of the harness's own")
     parser.add_argument("--again", action="store_true", help="measure the tables of an earlier study again, running nothing")
     args = parser.parse_args(argv)
@@ -130,10 +152,10 @@ def main(argv=None):
     by_name = {setting[0]: setting for setting in SETTINGS}
     chosen = [by_name[name] for name in args.only] if args.only else SETTINGS
 
-    print("setting | codes (ideals) | reset counts | code_error_lsb | inp step / sum mV | inn step / sum mV | CPU s a job")
+    print("setting | codes (ideals) | reset counts | code_error_lsb | inp step / sum mV | inn step / sum mV | wrong decisions over 5 mV | CPU s a job")
     try:
         _, failures = study(chosen, header.resolve(), netlist.resolve(), args.out.resolve(), args.parallel, args.again,
-                            {"vrst": args.vrst} if args.vrst else None)
+                            {"vrst": args.vrst} if args.vrst else None, args.levels)
     except (conversion.JobError, WaveformError, ValueError) as error:
         print(f"convergence: {error}", file=sys.stderr)
         return 1

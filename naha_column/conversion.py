@@ -90,10 +90,11 @@ def stop_time(deck):
     return seconds(match[2])
 
 
-def prepare(folder, header, netlist, flashes=FLASHES, tran=None, options=None, params=None):
-    """A folder and a deck for each flash level, with nothing left of an earlier run."""
+def prepare(folder, header, netlist, flashes=FLASHES, tran=None, options=None, params=None, levels=None):
+    """A folder and a deck for each flash level, with nothing left of an earlier run. levels numbers
+    the folders (default: 1 up)."""
     jobs = []
-    for number, flash in enumerate(flashes, start=1):
+    for number, flash in zip(levels or range(1, len(flashes) + 1), flashes):
         job = Job(Path(folder) / f"level{number}", flash)
         job.folder.mkdir(parents=True, exist_ok=True)
         for stale in (job.table, job.log):

@@ -36,12 +36,12 @@ POST = {"resolution": [sys.executable, "-m", "naha_column.delay", "resolution.da
 TRAN = re.compile(r"(?im)^\.tran\s+(\S+)\s+(\S+).*$")
 
 
-def variant(deck, options, tran):
+def variant(deck, options, tran, stop=None):
     """The deck with its .tran line replaced and the options placed just above it."""
     match = TRAN.search(deck)
     if not match or len(TRAN.findall(deck)) != 1:
         raise ValueError("the deck holds no single .tran line")
-    line = tran.format(stop=match[2])
+    line = tran.format(stop=stop or match[2])
     return deck[:match.start()] + (options + "\n" if options else "") + line + deck[match.end():]
 
 
@@ -76,6 +76,7 @@ def main(argv=None):
     parser.add_argument("--only", nargs="*", help="settings to run, by name (default: all)")
     parser.add_argument("--out", type=Path, default=Path("build/convergence"))
     parser.add_argument("--parallel", type=int, default=2)
+    parser.add_argument("--stop", help="stop time in place of the deck's own, for a study of its first part")
     args = parser.parse_args(argv)
 
     run = args.run or Path(f"build/signoff/column.sim.{args.bench}")
@@ -106,7 +107,7 @@ def main(argv=None):
         folder.mkdir(parents=True)
         for extra in given.glob("*.spice"):
             shutil.copy(extra, folder)
-        (folder / "run.sp").write_text(variant(text, options, tran))
+        (folder / "run.sp").write_text(variant(text, options, tran, args.stop))
         jobs.append(conversion.Job(folder, deck="run.sp"))
     failures = conversion.run(jobs, args.parallel, checker(args.bench, rails[-1] if rails else 1.0))
 
