@@ -72,9 +72,11 @@ convergence-column: all
 	-NAHA_COLUMN_JOBS=$(JOBS) signoff sim signoff/column.toml column --corner tt -j $(JOBS)
 	NAHA_COLUMN_JOBS=$(JOBS) $(PYTHON) -m naha_column.convergence
 
-convergence-overload: all
-	-signoff sim signoff/column.toml overload --corner tt -j $(JOBS)
-	$(PYTHON) -m naha_column.deck_convergence overload --parallel $(JOBS)
+# The overload study runs the deck's first 50 us, through the overexposed pixel's reset, on the
+# column run's corner files, since the whole deck takes hours at a fine ceiling.
+convergence-overload: convergence-column
+	$(PYTHON) -m naha_column.deck_convergence overload --column-run --stop 50u --parallel $(JOBS) \
+		--figures inp_max_v inn_max_v input_min_v col_min_v
 
 convergence-resolution: all
 	-signoff sim signoff/column.toml resolution --corner tt --at cm_frac=0.25 -j $(JOBS)

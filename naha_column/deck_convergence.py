@@ -34,6 +34,8 @@ FIGURES = {
 }
 POST = {"resolution": [sys.executable, "-m", "naha_column.delay", "resolution.dat"]}
 TRAN = re.compile(r"(?im)^\.tran\s+(\S+)\s+(\S+).*$")
+ANALYSIS = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|doanalyses:|unable to open|cannot open|"
+                      r"failed to load")
 
 
 def variant(deck, options, tran, stop=None):
@@ -45,12 +47,25 @@ def variant(deck, options, tran, stop=None):
     return deck[:match.start()] + (options + "\n" if options else "") + line + deck[match.end():]
 
 
-def checker(bench, vdd):
+def deck_on_column_run(bench, given):
+    """The bench's deck on the corner header and cell netlist of a column run, laid out as signoff
+    writes a run deck. The overload deck runs for hours at a fine ceiling, so a signoff run of it
+    only to get its deck is not worth making."""
+    lines = (conversion.ROOT / "benches" / f"{bench}.sp").read_text().splitlines(keepends=True)
+    body = conversion._inline("".join(lines[1:]))
+    return lines[0] + (given / "header.spice").read_text() + ".include cells.spice\n" + body
+
+
+def checker(bench, vdd, figures, shortened=False):
     def check(job, code):
         if code != 0:
             raise conversion.JobError(f"ngspice exited with {code} in {job.folder}")
         text = job.log.read_text(errors="replace")
         bad = [line.strip() for line in text.splitlines() if conversion.FAILURE.search(line)]
+        # A run stopped early fails the measures and lines of its later part, which the study does not
+        # judge, so only a failed analysis counts there.
+        if shortened:
+            bad = [line for line in bad if ANALYSIS.search(line)]
         if bad:
             raise conversion.JobError(f"{job.folder}: {bad[0]}")
         if bench in POST:
@@ -62,7 +77,7 @@ def checker(bench, vdd):
             text += post.stdout
         for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({conversion.NUMBER})\b", text):
             job.values[name.lower()] = float(value)
-        missing = [name for name in FIGURES[bench] if name not in job.values]
+        missing = [name for name in figures if name not in job.values]
         if missing:
             raise conversion.JobError(f"{job.folder}: no {', '.join(missing)} printed")
     return check
@@ -73,21 +88,26 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(SETTINGS))
     parser.add_argument("--point", default="tt", help="run folder of the corner and values, as signoff names it")
     parser.add_argument("--run", type=Path, help="signoff run folder of the bench (default build/signoff/column.sim.BENCH)")
+    parser.add_argument("--column-run", action="store_true",
+                        help="take the corner header and cells from the column bench's signoff run")
     parser.add_argument("--only", nargs="*", help="settings to run, by name (default: all)")
     parser.add_argument("--out", type=Path, default=Path("build/convergence"))
     parser.add_argument("--parallel", type=int, default=2)
     parser.add_argument("--stop", help="stop time in place of the deck's own, for a study of its first part")
+    parser.add_argument("--figures", nargs="*", help="figures to judge (default: all of the bench's)")
     args = parser.parse_args(argv)
 
-    run = args.run or Path(f"build/signoff/column.sim.{args.bench}")
-    given = run / "spec" / args.bench / args.point
-    deck, startup = given / "run.sp", run / "spice" / ".spiceinit"
-    missing = [str(path) for path in (deck, startup) if not path.exists()]
+    source = "column" if args.column_run else args.bench
+    run = args.run or Path(f"build/signoff/column.sim.{source}")
+    given = run / "spec" / source / args.point
+    deck = given / ("header.spice" if args.column_run else "run.sp")
+    startup = run / "spice" / ".spiceinit"
+    missing = [str(path) for path in (deck, given / "cells.spice", startup) if not path.exists()]
     if missing:
         print(f"deck_convergence: no {', '.join(missing)}; run the bench through signoff first", file=sys.stderr)
         return 1
     os.environ["SPICE_USERINIT_DIR"] = str(startup.parent.resolve())
-    text = deck.read_text()
+    text = deck_on_column_run(args.bench, given) if args.column_run else deck.read_text()
     # signoff repeats the corner's parameters below the deck's own, so the last line holds
     rails = re.findall(r"(?m)^\.param vdd=(\S+)", text)
 
@@ -109,15 +129,17 @@ def main(argv=None):
             shutil.copy(extra, folder)
         (folder / "run.sp").write_text(variant(text, options, tran, args.stop))
         jobs.append(conversion.Job(folder, deck="run.sp"))
-    failures = conversion.run(jobs, args.parallel, checker(args.bench, rails[-1] if rails else 1.0))
+    figures = args.figures or FIGURES[args.bench]
+    failures = conversion.run(jobs, args.parallel, checker(args.bench, rails[-1] if rails else 1.0, figures,
+                                                           bool(args.stop)))
 
-    print(" | ".join(["setting"] + FIGURES[args.bench] + ["CPU s"]))
+    print(" | ".join(["setting"] + figures + ["CPU s"]))
     for (name, _, _), job in zip(settings, jobs):
         if job.folder in failures:
             print(f"{name} | failed: {failures[job.folder]}")
             continue
-        figures = [f"{job.values[figure]:.4g}" for figure in FIGURES[args.bench]]
-        print(" | ".join([name] + figures + [f"{job.cpu_seconds:.0f}"]), flush=True)
+        values = [f"{job.values[figure]:.4g}" for figure in figures]
+        print(" | ".join([name] + values + [f"{job.cpu_seconds:.0f}"]), flush=True)
     return 1 if failures else 0
 
 
