@@ -207,6 +207,30 @@ with nominal devices, unless a line says otherwise.
   with 2 ns did not finish in 20 minutes, so it keeps 20 ns, and its figures
   are voltage extremes and a code whose signal ramp has large overdrive.
 
+Column conversions after the comparator change
+----------------------------------------------
+
+Figures here come from ``signoff sim column`` at typical (levels 1 and 2)
+and from the convergence study's rerun of level 3 on the same corner files,
+all with a 2 ns step ceiling and vrst at 0.1 V, on the schematic.
+
+- The codes were 38, 99 and 155 against ideals of 36.4, 139.2 and 238.5, an
+  error of 83.5 LSB. Levels 2 and 3 made wrong decisions with up to 178 mV
+  of overdrive: in the signal ramp of level 2 at 0.29 to 0.43 V common mode
+  (14 decisions over 5 mV wrong) and once in that of level 3 at 0.49 V,
+  which stopped its count at 166. Both also took the reset ramp's count 11
+  the wrong way at 9.7 mV, where level 1 did not, so their reset counts read
+  11 against 15 for level 1.
+- The floating inputs keep their charge: inp - col and inn - ramp move by
+  at most 7 uV from one evaluation to the next. With a 20 ns ceiling level 2
+  gave other wrong decisions (18, code 91), so the decisions are not set by
+  the time step alone. The resolution bench decides correctly at 0.25 and
+  0.35 of vdd (16.8 ns and 25.7 ns, typical), with 2 mV and 20 mV inputs.
+  The cause is not found yet. The column differs from the resolution bench
+  in its large overdrive and in the bias block, whose floor input is the
+  live column line, so the well biases may move with the level. The next run
+  should save vpb and vnb in the column deck.
+
 Resolution at slow, still missed
 --------------------------------
 
