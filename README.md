@@ -9,7 +9,7 @@ working with the input common mode anywhere from 0 V to its supply. The main
 figure is conversion error at every corner.
 
 ```
- photodiode + flash (bench)             ibias 0.5 uA, vrst 0.5 V, clk 2.5 MHz (bench)
+ photodiode + flash (bench)             ibias 0.5 uA, vrst 0.1 V, clk 2.5 MHz (bench)
         |                                        |
    pixel3t ---col---> coupling ---inp---> comparator ---q,qb---> level_shifter ---> inv ---> controller
    (vdd33)    |       (2 x 1 pF  ---inn--->  (NAND2 core,         (1.0 V to 1.8 V)          (SystemVerilog,
@@ -27,12 +27,29 @@ clipped to 0 to 255. The LSB is 2 mV at the column line and full scale is
 
 ## Results
 
-All figures come from CI's `signoff run signoff/column.toml` (the run that
-`.ci/run` makes), on the schematic with estimated wire loads, and the model
-is not built. The column configuration now names the drawn comparator, level
-shifter and coupling network, so its benches simulate them extracted. The
-table has not been measured that way yet. The blocks' own figures on their
-extracted layouts are in the layout note.
+All figures in the table come from CI's `signoff run signoff/column.toml`
+(the run that `.ci/run` makes), on the schematic with estimated wire loads,
+and the model is not built. The column configuration now names the drawn
+comparator, level shifter and coupling network, so its benches simulate them
+extracted. The table has not been measured that way yet. The blocks' own
+figures on their extracted layouts are in the layout note.
+
+The late-clock comparator with its readers on vpb (before the present
+readers on a vdd n-well) and vrst at 0.1 V were run on the column bench at
+typical, on the schematic, with a 2 ns step ceiling (`signoff sim column`,
+tt, levels 1 and 2, with level 3 rerun by the column's convergence study on
+the same corner files):
+
+| Level | Flash | Reset count | Code | Ideal code | Error | Droop to reset-ramp crossing | Droop to signal-ramp crossing |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.4 nA | 15 | 38 | 36.38 | 1.62 LSB | -0.140 mV | 0.058 mV |
+| 2 | 1.9 nA | 11 | 99 | 139.16 | 40.16 LSB | -0.144 mV | 0.106 mV |
+| 3 | 3.4 nA | 11 | 155 | 238.51 | 83.51 LSB | -0.144 mV | 0.164 mV |
+
+function_typical read 1, code_error_typical 83.5 LSB, the LSB 2.03 mV and
+power 6.87 uW. Levels 2 and 3 made wrong decisions with large overdrive at
+0.29 to 0.49 V common mode (see the design failures note). A negative droop
+is a rise of the column line.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -61,27 +78,35 @@ extracted layouts are in the layout note.
 
 Known faults, each listed in signoff/pending with its figure:
 
-- The comparator decides the wrong way round at low common mode, below
-  about 0.45 V at typical, and at slow it does not decide at all between
-  about 0.2 V and 0.6 V or at 1.0 V. The reset level vrst is 0.5 V so that
-  conversions at typical and fast run where the comparator works. Slow does
-  not convert.
+- With the first comparator, decisions were wrong at low common mode,
+  below about 0.45 V at typical, and missing at slow between about 0.2 V and
+  0.6 V or at 1.0 V. The reset level vrst is now 0.1 V, so conversions cross
+  between about 0.1 V and 0.7 V. With the late-clock comparator (readers on
+  vpb) the column still made wrong decisions at typical between about
+  0.29 V and 0.49 V.
 - The Python model and the controller's self-checking bench and flow are
   not built yet.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine with the tools below:
+On a fresh machine with the tools below, the Python packages are installed
+first, at the versions pinned in requirements.txt (numpy 2.4.6, pytest 9.2.0):
 
 ```
+pip install -r requirements.txt
 make conversion     # builds the netlists and the controller, runs three conversions at typical, prints the codes
 make test           # builds everything, runs pytest and `signoff run` on every configuration, prints signoff/pending
-make convergence    # reruns the column bench's time-step convergence study at typical (doc/convergence.rst)
+make convergence    # time-step convergence studies of the column, overload and resolution benches at typical
 ```
 
-The column bench runs its three conversions as three ngspice jobs side by
-side, one flash level each, so it takes three cores for the time of one
-conversion.
+`make conversion` prints a table of the three codes, their ideal codes and
+reset counts. It exits 0 whenever the conversions ran to their end, also
+when a code misses its row, and non-zero only when a conversion did not run.
+The column bench runs its three conversions as separate ngspice jobs, JOBS
+at a time (default 2). One conversion takes about 1600 s of CPU at typical
+with the 2 ns step ceiling (signoff sim column, tt), so `make conversion`
+takes about 55 minutes with JOBS=2 and about 27 minutes with JOBS=3 on an
+otherwise idle core each.
 
 `.ci/run` installs the Python packages of requirements.txt and calls
 `make test`. In a fresh clone with an empty HOME on 8 cores it took 1650 s
@@ -89,8 +114,8 @@ conversion.
 signoff/pending.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and
-d_cosim, xschem, Magic, Verilator, Icarus Verilog, Python 3.11 with numpy,
-scipy and pytest, and `signoff`, the project's sign-off command. `signoff run` ends with
+d_cosim, xschem, Magic, Verilator, Icarus Verilog, Python 3.11 with the
+packages of requirements.txt, and `signoff`, the project's sign-off command. `signoff run` ends with
 a verdict line, and only `SIGNOFF PASS` on its last line is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 The SKY130 kit is read from `$PDK_ROOT/sky130A`.
