@@ -55,7 +55,6 @@ doc/layout_%.png: $(BUILD)/layout/%.gds layout/picture.py
 # MAIN JOB
 # Three conversions at typical and a table of their codes. A missed row makes signoff sim exit
 # non-zero, which is not a failure of this target, so only a conversion that did not run fails it.
-JOBS ?= 2
 COLUMN_RUN := $(BUILD)/signoff/column.sim.column
 
 conversion: all

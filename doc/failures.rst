@@ -207,12 +207,15 @@ with nominal devices, unless a line says otherwise.
   with 2 ns did not finish in 20 minutes, so it keeps 20 ns, and its figures
   are voltage extremes and a code whose signal ramp has large overdrive.
 
-Column conversions after the comparator change
-----------------------------------------------
+Column conversions on the late-clock comparator
+-----------------------------------------------
 
 Figures here come from ``signoff sim column`` at typical (levels 1 and 2)
 and from the convergence study's rerun of level 3 on the same corner files,
-all with a 2 ns step ceiling and vrst at 0.1 V, on the schematic.
+all with a 2 ns step ceiling and vrst at 0.1 V, on the schematic. The
+comparator was the late-clock design with its readers on vpb and an 8 um
+delay capacitor (attempt 5 under resolution at slow), so the runs must be
+repeated on the present design.
 
 - The codes were 38, 99 and 155 against ideals of 36.4, 139.2 and 238.5, an
   error of 83.5 LSB. Levels 2 and 3 made wrong decisions with up to 178 mV

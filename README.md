@@ -103,10 +103,10 @@ make convergence    # time-step convergence studies of the column, overload and 
 reset counts. It exits 0 whenever the conversions ran to their end, also
 when a code misses its row, and non-zero only when a conversion did not run.
 The column bench runs its three conversions as separate ngspice jobs, JOBS
-at a time (default 2). One conversion takes about 1600 s of CPU at typical
-with the 2 ns step ceiling (signoff sim column, tt), so `make conversion`
-takes about 55 minutes with JOBS=2 and about 27 minutes with JOBS=3 on an
-otherwise idle core each.
+at a time (default 3). One conversion takes 1390 s to 1600 s of CPU at
+typical with the 2 ns step ceiling (signoff sim column, tt), so
+`make conversion` takes about 27 minutes with JOBS=3 and about 55 minutes
+with JOBS=2, a core to each job.
 
 `.ci/run` installs the Python packages of requirements.txt and calls
 `make test`. In a fresh clone with an empty HOME on 8 cores it took 1650 s
