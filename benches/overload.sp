@@ -10,7 +10,8 @@ vstart start_source 0 pwl(0 0 10.1u 0 10.11u 1 10.5u 1 10.51u 0)
 
 .save xcol.inp xcol.inn col valid code0 code1 code2 code3 code4 code5 code6 code7 over
 * SOLVER
-* the column deck's converged setting, so that the reset ramp's small-overdrive decisions hold
+* The 2 ns ceiling is the cheapest setting on which the input extremes stop moving. At the
+* default 20 ns the column-side peak reads 2.7 mV low. The whole run takes hours at 2 ns.
 .option method=trap
 .tran 20n 1160u 0 2n
 

@@ -233,6 +233,11 @@ repeated on the present design.
   in its large overdrive and in the bias block, whose floor input is the
   live column line, so the well biases may move with the level. The next run
   should save vpb and vnb in the column deck.
+- The overload deck's 20 ns step read the column-side peak 2.7 mV low
+  against a 1 ns run (first 50 us, typical). It now runs at the 2 ns
+  ceiling, where the extremes agree within 0.1 mV, but the whole 1160 us
+  deck then needs about 2.5 hours of CPU, so its rows are not measured. Not
+  mended yet, and listed.
 
 Resolution at slow, still missed
 --------------------------------
