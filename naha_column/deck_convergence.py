@@ -138,7 +138,7 @@ def main(argv=None):
         if job.folder in failures:
             print(f"{name} | failed: {failures[job.folder]}")
             continue
-        values = [f"{job.values[figure]:.4g}" for figure in figures]
+        values = [f"{job.values[figure]:.6g}" for figure in figures]
         print(" | ".join([name] + values + [f"{job.cpu_seconds:.0f}"]), flush=True)
     return 1 if failures else 0
 

@@ -1,0 +1,121 @@
+Time-step convergence
+=====================
+
+The comparator's inputs float on the coupling capacitors while the clamp is
+open, and every regeneration kicks them through the input gates'
+capacitance. A transient step that spans a regeneration can lose or gain
+charge there, which shows as a drifting input and, in the column, as wrong
+decisions. Every bench that decides is therefore rerun at typical under a
+series of solver settings. We try tighter charge and truncation tolerances
+first, then lower ceilings on the time step, and each bench runs at the
+cheapest setting whose figure agrees with the finest one run:
+
+- column: code error within 0.2 LSB, and the same codes and reset counts;
+- overload: every voltage extreme within 0.2 mV;
+- resolution: within 0.2 ns, two points of its 0.1 ns table.
+
+The studies are ``make convergence-column``, ``make convergence-overload``
+and ``make convergence-resolution``. Each reruns the deck of a ``signoff
+sim`` run at typical with only the ``.option`` and ``.tran`` lines changed.
+
+Settings
+--------
+
+=================  =============================================  ==============
+Setting              Options                                        Step ceiling
+=================  =============================================  ==============
+default            none (trap, reltol 1e-3, trtol 7)              output step
+charge             reltol=1e-4 chgtol=1e-16 abstol=1e-14          output step
+truncation         as charge, and trtol=1                         output step
+ceiling            none                                           as named
+=================  =============================================  ==============
+
+The output step is 20 ns in the column and overload decks and 0.1 ns in the
+resolution deck, and ngspice takes it as the ceiling when none is given.
+Gear integration was not tried.
+
+Column
+------
+
+The study reruns the column deck at typical, vrst 0.1 V, for flash level 2
+(1.9 nA, about half of full scale), which takes its signal ramp through the
+common modes where the comparator errs (see the design failures note,
+column conversions on the late-clock comparator). The 2 ns line is level 2
+of ``signoff sim column``, tt. Drift is the largest change of inp - col or
+inn - ramp from one evaluation to the next, read while the comparator is
+idle, and a wrong decision is one that disagrees with the sign of
+inn - inp by more than 5 mV.
+
+==============  ============  ===========  ==========  ==========  ========  ========
+Setting         Code (ideal)  Reset count  Error LSB   Drift uV    Wrong     CPU (s)
+==============  ============  ===========  ==========  ==========  ========  ========
+default, 20 ns  91 (137.43)   17           46.43       6           18        1004
+charge, 20 ns   unfinished    \-           \-          \-          \-        > 2350
+ceiling 2 ns    99 (139.16)   11           40.16       7           14        1583
+==============  ============  ===========  ==========  ==========  ========  ========
+
+The inputs hold their charge at both ceilings, within 7 uV a step, yet the
+wrong decisions differ, so they are not a time-step effect that a finer
+ceiling would remove. The code error does not stop moving at any setting
+tried, because the comparator's wrong decisions set it. The charge
+tolerances at 20 ns cost more than the 2 ns ceiling before they finished,
+so they cannot be the cheapest setting, and truncation (trtol 1, tighter
+still) was not run on the column. A 1 ns ceiling was not run either: at
+about 3200 s a conversion it did not fit in the time. The column deck stays
+at trap with a 2 ns ceiling, the setting on which its floating inputs are
+shown to hold, until the wrong decisions are mended and the study can be
+repeated on all three levels.
+
+Levels 1 and 3 at 2 ns (``signoff sim column``, tt, and the study's rerun of
+level 3 on the same corner files) drift by 7 uV and 6 uV and make 1 and 2
+wrong decisions.
+
+Overload
+--------
+
+The study runs the overload deck on the corner files of ``signoff sim
+column``, tt, up to 50 us, which takes in the overexposed pixel's reset, the
+reset ramp and the start of the signal ramp. The whole deck (1160 us) at a
+fine ceiling was out of reach in the time, so its code and the extremes
+after 50 us are not part of the study.
+
+==============  ==========  ==========  ==========  ==========  ========
+Setting         inp max V   inn max V   Lowest mV   col min V   CPU (s)
+==============  ==========  ==========  ==========  ==========  ========
+default, 20 ns  1.29042     0.130719    -50.661     0.713194    218
+charge, 20 ns   1.29317     0.130790    -50.896     0.713197    965
+trunc., 20 ns   1.29317     0.130790    -50.896     0.713197    913
+ceiling 2 ns    1.29302     0.130750    -50.884     0.713195    339
+ceiling 1 ns    1.29310     0.130722    -50.891     0.713241    518
+==============  ==========  ==========  ==========  ==========  ========
+
+The default 20 ns step misses the column-side peak by 2.7 mV and the lowest
+input by 0.23 mV. The truncation setting gives the charge setting's figures
+to the last digit. From the charge setting on, every figure lies within
+0.2 mV of the 1 ns run (2 ns: 0.08 mV, 0.03 mV, 0.007 mV and 0.05 mV), and
+the 2 ns ceiling is the cheapest of those settings, so the overload deck
+runs at trap with a 2 ns ceiling. At that ceiling the whole deck needs about
+2.5 hours of CPU (about 7 s a microsecond here, and 9 s in the column
+deck), more than a CI run allows.
+
+Resolution
+----------
+
+The study reruns the resolution deck of ``signoff sim resolution`` at
+typical and 0.25 of vdd, where the comparator decides in about 17 ns, on our
+own copy of the deck.
+
+================  ===============  ==========
+Setting           Resolution (ns)  CPU (s)
+================  ===============  ==========
+ceiling 0.5 ns    17.97            70
+ceiling 0.2 ns    16.43            170
+ceiling 0.1 ns    16.82            305
+charge, 0.1 ns    16.84            326
+ceiling 0.05 ns   16.86            675
+================  ===============  ==========
+
+The figure stops moving at the deck's own 0.1 ns step, which is also its
+ceiling: halving it moves the figure by 0.04 ns, while 0.2 ns is 0.4 ns off.
+Tighter charge tolerances at 0.1 ns change it by 0.02 ns and cost more, so
+the resolution deck keeps ``.tran 0.1n`` with no ceiling of its own.
