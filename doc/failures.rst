@@ -233,6 +233,12 @@ repeated on the present design.
   in its large overdrive and in the bias block, whose floor input is the
   live column line, so the well biases may move with the level. The next run
   should save vpb and vnb in the column deck.
+- On the present comparator (readers on a vdd n-well, 4 um delay capacitor),
+  schematic, level 2 alone at typical and 2 ns (the column study's rerun,
+  on netlists from the present schematics), the reset count read 15 and
+  the code 89 against an ideal of 139.2. The signal ramp made 47 wrong
+  decisions over 5 mV at 0.33 to 0.39 V common mode, with up to 102 mV of
+  overdrive. The fault is still there.
 - The overload deck's 20 ns step read the column-side peak 2.7 mV low
   against a 1 ns run (first 50 us, typical). It now runs at the 2 ns
   ceiling, where the extremes agree within 0.1 mV, but the whole 1160 us

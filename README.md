@@ -48,8 +48,9 @@ the same corner files):
 
 function_typical read 1, code_error_typical 83.5 LSB, the LSB 2.03 mV and
 power 6.87 uW. Levels 2 and 3 made wrong decisions with large overdrive at
-0.29 to 0.49 V common mode (see the design failures note). A negative droop
-is a rise of the column line.
+0.29 to 0.49 V common mode (see the design failures note). On the present
+comparator, level 2 alone gave code 89 against an ideal of 139.2, with wrong
+decisions at 0.33 to 0.39 V. A negative droop is a rise of the column line.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
