@@ -52,6 +52,19 @@ def values(folder):
     return result
 
 
+def applies(row, where):
+    """False where a run's own parameters lie off the row's grid, as when another row's
+    grid was given on the command line."""
+    grid = row.get("at", {})
+    for field in where.split()[1:]:
+        key, _, text = field.partition("=")
+        if key in grid:
+            allowed = grid[key] if isinstance(grid[key], list) else [grid[key]]
+            if not any(abs(float(text) - float(value)) < 1e-9 for value in allowed):
+                return False
+    return True
+
+
 def status(row, value):
     if row.get("stretch"):
         return "printed"
@@ -117,6 +130,8 @@ def record(config, folders, command):
         if name not in spec:
             raise RecordError(f"row {name} is in no configuration")
         row = spec[name]
+        if not applies(row, where):
+            continue
         verdict = status(row, value)
         lines.append(f"{name:<26}  {where:<22}  {value:<10.4g}  {unit or '-':<6}  {limit(row):<12}  {verdict}")
         if verdict == "missed":

@@ -39,3 +39,14 @@ def test_unknown_row_fails(tmp_path):
     write_values(tmp_path / "runs", ["offset_change,sf_cold,3.0,mV,schematic\n"])
     with pytest.raises(RecordError):
         record(config, [tmp_path / "runs"], "make crossings")
+
+
+def test_values_off_the_grid_are_left_out(tmp_path):
+    config = write_config(tmp_path)
+    limits = tmp_path / "limits.toml"
+    limits.write_text(limits.read_text() + 'at = {cm_frac = [0.3, 0.35]}\n')
+    write_values(tmp_path / "runs", ["resolution,sf_cold cm_frac=1.0,399.0,ns,schematic\n",
+                                     "resolution,sf_cold cm_frac=0.35,20.0,ns,schematic\n"])
+    text = record(config, [tmp_path / "runs"], "make crossings")
+    assert "cm_frac=1.0" not in text
+    assert "cm_frac=0.35" in text
