@@ -18,10 +18,11 @@ vstart start_source 0 pwl(0 0 {tstart} 0 {tstart+10n} 1 {tstart+400n} 1 {tstart+
 
 .save clk col decision xcol.ramp xcol.inp xcol.inn clamp_in cmp_en_in valid over
 + code0 code1 code2 code3 code4 code5 code6 code7 vdd vdd18 vdd33 i(vvdd) i(vvdd18) i(vvdd33)
-* SOLVER
 * The charge tolerance is tightened rather than the ceiling. With the default reltol a
 * 2 ns ceiling took decisions the wrong way at large overdrive near 0.3 V, where the late
 * clock's edge leaves a few mV of the wrong sign on x and y.
+
+* SOLVER
 .option method=trap reltol=1e-4
 .tran 20n 162u 0 2n
 
