@@ -339,3 +339,84 @@ was found sound by argument only. A thin margin was seen at cm = vdd and slow,
 where the ck_late edge dips the winning node to 0.144 V. It did not check the
 done detector's race, mismatch, the kick of the clock into the wells, the
 bipolar stack, the extracted layout or power.
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was reviewed by reading it and rerunning its benches in scratch
+copies (cases F1 to F10), and the revised plan by a reviewer who worked cases
+by hand (G1 to G4). The fixes are in the present design. Each row says what
+covers the case now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Finding
+     - Fix and coverage
+   * - F1
+     - Wrong sign at typical between 0.30 and 0.45 V, from x and y lifted
+       above vdd by the ck edge while the feedback switched on.
+     - Feedback gates on ck_late. resolution and resolution_low_cm at every
+       corner; the mechanism and its runs in the comparator note. The
+       ck_late edge's own kick still leaves a few mV of the wrong sign at
+       large overdrive near 0.3 V, which decided wrongly at a 2 ns step
+       ceiling with the default tolerance (convergence note).
+   * - F2
+     - vrst raised to 0.5 V moved the operating point and failed overload.
+     - vrst back at 0.1 V in the column harness. The overload rows are
+       listed: the deck needs about 2.5 hours of CPU at its converged
+       ceiling.
+   * - F3
+     - No decision at slow in the middle of the range or at vdd.
+     - vdd mended (readers on a vdd n-well). The middle stays open with
+       seven recorded attempts (design failures note). resolution at slow
+       on the whole grid.
+   * - F4
+     - Schematic well currents hundreds of times too large.
+     - Replica biases as low-impedance sources; the wells rows at every
+       corner and on the 0.9 V rail, on the extracted comparator.
+   * - F5
+     - Code error at typical from the 1 pS gmin across the photodiode and
+       an ideal taken at the wrong instant.
+     - gmin 1e-15 in every deck with the pixel; ideal from each ramp's
+       crossing; pytest test_drooping_column_gives_no_error; droop rows.
+   * - F6
+     - The 2 ns ceiling was not shown converged.
+     - Convergence note with tables for the column, overload, resolution and
+       offset benches.
+   * - F7
+     - The noise row rested on an assumed 10 ns window.
+     - S-curve at 0.1 V (1.53 ns), used by the noise deck; the mid-scale
+       S-curve is listed as not run.
+   * - F8
+     - The offset measurement accepted any width of mixed decisions.
+     - It fails on a band wider than three steps; pytest
+       test_random_band_fails and test_mixed_band_of_a_coarse_run_fails.
+   * - F9
+     - The controller missed a reset count of 0 and sampled cmp into many
+       flops.
+     - One capture flop, over at either end, start synchronised; the
+       controller testbench cases and test_input_reaches_one_flop.
+   * - F10
+     - make conversion ended in a make error.
+     - It prints a table of codes and ideals and exits 0 when the
+       conversion ran; tests/test_conversion.py.
+   * - G1
+     - A plain delay for ck_late also delays its fall.
+     - ck_late = ck AND ck delayed, and a stop latch cleared only while the
+       clock is high; the power row over whole conversions.
+   * - G2
+     - The ideal code took its two levels at inconsistent instants.
+     - Both levels at their crossings; test_drooping_column_gives_no_error.
+   * - G3
+     - Kickback restored on the column side only.
+     - The offset bench drives through the follower and ramp_gen and
+       measures the kick: its common-mode-dependent part is about
+       0.01 LSB, so no matching impedance was added. The resolution bench
+       still uses 20 kohm sources and is listed.
+   * - G4
+     - The CPU budget rested on an unconverged step.
+     - One conversion a job, a bisecting offset search, the measured wall
+       time in the README.
