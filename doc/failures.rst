@@ -239,6 +239,22 @@ repeated on the present design.
   the code 89 against an ideal of 139.2. The signal ramp made 47 wrong
   decisions over 5 mV at 0.33 to 0.39 V common mode, with up to 102 mV of
   overdrive. The fault is still there.
+- The cause was then found with a run of level 2 on the present comparator
+  with its inner nodes saved (2 ns, default tolerances, typical). The well
+  biases held still (vpb 0.574 V, vnb 0.281 V at every evaluation). In each
+  wrong decision x and y were already split the wrong way, by up to 46 mV,
+  when ck_late reached vdd, and the inputs could not turn them. The split
+  follows the input: the ck_late edge kicks x and y above vdd through the
+  feedback gates, the input PMOS drain that overshoot unequally, and the
+  feedback, switched on by the same edge, amplifies the difference. A deck
+  of the comparator alone, with 1 pF coupling and inp 0.377 V against inn
+  0.274 V, decided right at 0.1 ns and 0.05 ns (a wrong-way split of
+  3.5 mV that the inputs overcome) and wrong at 2 ns, 1 ns, 0.5 ns and
+  0.2 ns with default tolerances, while reltol 1e-4 at 2 ns and at 0.1 ns
+  decided right. The wrong decisions are therefore a solver error on a
+  small wrong-way split. The column deck now runs at reltol 1e-4 with its
+  2 ns ceiling (convergence note). The small wrong-way split itself is real
+  and leaves less margin at large overdrive near 0.3 V.
 - The overload deck's 20 ns step read the column-side peak 2.7 mV low
   against a 1 ns run (first 50 us, typical). It now runs at the 2 ns
   ceiling, where the extremes agree within 0.1 mV, but the whole 1160 us
