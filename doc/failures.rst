@@ -247,11 +247,12 @@ repeated on the present design.
   follows the input: the ck_late edge kicks x and y above vdd through the
   feedback gates, the input PMOS drain that overshoot unequally, and the
   feedback, switched on by the same edge, amplifies the difference. A deck
-  of the comparator alone, with 1 pF coupling and inp 0.377 V against inn
-  0.274 V, decided right at 0.1 ns and 0.05 ns (a wrong-way split of
-  3.5 mV that the inputs overcome) and wrong at 2 ns, 1 ns, 0.5 ns and
-  0.2 ns with default tolerances, while reltol 1e-4 at 2 ns and at 0.1 ns
-  decided right. The wrong decisions are therefore a solver error on a
+  of the comparator alone, with 1 pF coupling and three input pairs
+  (0.377 V against 0.274 V and 0.330 V, 0.30 V against 0.20 V), decided
+  right in every evaluation at 0.1 ns and 0.05 ns (a wrong-way split of
+  3.5 mV that the inputs overcome) but wrong at least once at 1 ns, 0.5 ns
+  and 0.2 ns with default tolerances, and at 2 ns for the first pair, while
+  reltol 1e-4 at 2 ns and at 0.1 ns decided right in every evaluation. The wrong decisions are therefore a solver error on a
   small wrong-way split. The column deck now runs at reltol 1e-4 with its
   2 ns ceiling (convergence note). The small wrong-way split itself is real
   and leaves less margin at large overdrive near 0.3 V.
