@@ -70,6 +70,36 @@ Levels 1 and 3 at 2 ns (``signoff sim column``, tt, and the study's rerun of
 level 3 on the same corner files) drift by 7 uV and 6 uV and make 1 and 2
 wrong decisions.
 
+Comparator alone
+----------------
+
+The column's wrong decisions were traced to the solver (design failures
+note), so the decision itself was studied on a deck of the comparator alone
+at typical: the schematic's comparator behind 1 pF coupling capacitors, the
+column side through 52 kohm and 1.1 pF, ideal well biases, and two or more
+evaluations of the same input. A wrong entry is an evaluation whose q
+disagrees with the sign of inp - inn. CPU is for one 2.7 us run of the
+first pair, five runs side by side.
+
+========================  =============  =============  =============  ========
+Setting                   0.377/0.274 V  0.377/0.330 V  0.30/0.20 V    CPU (s)
+========================  =============  =============  =============  ========
+default, 2 ns             1 of 2 wrong   1 of 2 wrong   not run        8.3
+trtol=1, 2 ns             right          right          right          10.5
+reltol=1e-4, 2 ns         right          right          right          11.2
+default, 1 ns             1 of 2 wrong   right          1 of 2 wrong
+default, 0.5 ns           1 of 2 wrong   1 of 2 wrong   1 of 2 wrong
+default, 0.2 ns           right          1 of 2 wrong   right
+default, 0.1 ns           right          right          right          50.7
+reltol=1e-4, 0.1 ns       right          right          right
+default, 0.05 ns          right          right          right
+========================  =============  =============  =============  ========
+
+A lower ceiling alone does not converge the decision until 0.1 ns, while
+the tighter charge tolerance gives the converged answer at 2 ns for a third
+more CPU. The column deck therefore runs at reltol 1e-4 with its 2 ns
+ceiling.
+
 Overload
 --------
 
