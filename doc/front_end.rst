@@ -134,7 +134,7 @@ iramp node (V)                             0.94      0.69      1.22
 
 Full scale is 512 mV below the dark level. The comparator input on the ramp
 side starts from the clamp level, which was 0.3 V in these runs and is now
-0.5 V, so the ramp-side row above reads 0.2 V higher today. ``icol`` sinks 0.5 uA. The
+vrst = 0.1 V, so the ramp-side row above reads 0.2 V lower today. ``icol`` sinks 0.5 uA. The
 ``iramp`` output sinks about 21 nA, within 1 % of its full value once its node
 is above 0.27 V, and the ramp generator's diode holds that node at 0.69 V or
 more. The step size follows the MIM capacitance, so full scale in codes
@@ -330,9 +330,12 @@ Limits for the other blocks
   ``pd`` above that, which the pixel bench does with 60 fC.
 - The highest dark level (2.17 V, sf at 70 C and high supply) less the lowest
   floor in the same run (0.73 V) is 1.44 V. With a coupling gain of 0.97 and
-  the clamp at 0.3 V, the coupled input then reaches about 1.70 V. With the
-  clamp now at 0.5 V it reaches about 1.90 V, above the 1.8 V rating. The
-  overload rows judge this at the three sign-off corners only.
+  the clamp at 0.3 V, the coupled input then reaches about 1.70 V, and
+  with vrst now at 0.1 V about 1.50 V, within the 1.8 V rating. The overload
+  rows judge this at the three sign-off corners only, and are listed as not
+  measured for the overload deck's run time.
 - The ramp-side comparator input reached 0.95 V at the end of the signal
   ramp at the fast corner with the clamp at 0.3 V, because the step there is
-  2.35 mV. With the clamp at 0.5 V it reaches about 1.15 V.
+  2.35 mV. With vrst at 0.1 V it reaches about 0.75 V.
+- ``benches/ramp.sp`` still ties its coupled node to 0.5 V, the reset level
+  of the earlier design, and was not rerun at 0.1 V.
