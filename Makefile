@@ -37,7 +37,7 @@ LAYOUTS := $(BUILD)/layout/level_shifter.gds $(BUILD)/layout/coupling.gds $(BUIL
 
 layouts: $(LAYOUTS)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) >$*.log 2>&1 </dev/null

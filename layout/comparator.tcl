@@ -1,8 +1,6 @@
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
+# the comparator's contacts carry a wider metal1 landing on viali
 proc via {type x y} {
     array set size {viali 0.17 via1 0.26 via2 0.28 via3 0.32}
     array set below {viali locali via1 metal1 via2 metal2 via3 metal3}
@@ -15,12 +13,6 @@ proc via {type x y} {
     set side [expr {$type eq "viali" ? $half + 0.03 : $half}]
     rect $above($type) [expr {$x - $side}] [expr {$y - $pad}] [expr {$x + $side}] [expr {$y + $pad}]
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
 }
 
 load comparator -silent
