@@ -8,16 +8,22 @@ STEP = 400e-9
 SAMPLE = 20e-9
 
 
-def synthetic_rows(specs, lsb=2e-3, step=STEP):
-    """A table as the column bench writes it, for rows of (signal_v, reset_v, reset_count, code, over)."""
+def idle_table(rows, step):
+    """An empty table of the column bench's vectors, long enough for rows conversions."""
     row_steps = 8 + 32 + 2 + 32 + 8 + 288 + 10
-    total = len(specs) * row_steps + 10
+    total = rows * row_steps + 10
     time = np.arange(0, total * step, SAMPLE)
     table = {name: np.zeros_like(time) for name in ["time"] + column.VECTORS}
     table["time"] = time
     table["clamp_in"][:] = 1
     table["col"][:] = 1.6
     table["clk"][(time % step) < step / 2] = 1
+    return row_steps, time, table
+
+
+def synthetic_rows(specs, lsb=2e-3, step=STEP):
+    """A table as the column bench writes it, for rows of (signal_v, reset_v, reset_count, code, over)."""
+    row_steps, time, table = idle_table(len(specs), step)
 
     for number, (signal_v, reset_v, reset_count, code, over) in enumerate(specs):
         base = (5 + number * row_steps) * step
@@ -142,14 +148,7 @@ def drooping_rows(specs, rate, lsb=2e-3, step=STEP):
     decides at each step's evaluation, ramp above column relative to the clamp's release.
     The ramp-side start and the reset level are chosen so that both ramps cross with
     exactly half an LSB of overdrive, which takes quantization out of the ideal code."""
-    row_steps = 8 + 32 + 2 + 32 + 8 + 288 + 10
-    total = len(specs) * row_steps + 10
-    time = np.arange(0, total * step, SAMPLE)
-    table = {name: np.zeros_like(time) for name in ["time"] + column.VECTORS}
-    table["time"] = time
-    table["clamp_in"][:] = 1
-    table["col"][:] = 1.6
-    table["clk"][(time % step) < step / 2] = 1
+    row_steps, time, table = idle_table(len(specs), step)
 
     for number, (signal_v, reset_count, signal_count, slip) in enumerate(specs):
         base = (5 + number * row_steps) * step
