@@ -262,6 +262,30 @@ repeated on the present design.
   deck then needs about 2.5 hours of CPU, so its rows are not measured. Not
   mended yet, and listed.
 
+Extracted comparator
+--------------------
+
+Figures here come from the CI run of ``signoff run signoff/column.toml``
+with the comparator, level shifter and coupling network extracted.
+
+- At typical the resolution bench missed the rising decision (inp 2 mV
+  above inn) at 0.25 and 0.5 of vdd, while the falling one came in 24 and
+  43 ns, and at slow and 0.25 of vdd q stayed low even for the 20 mV preset.
+  The schematic decided both ways at those points (12.6 and 26.8 ns at
+  typical). The drawn comparator therefore has a systematic offset of more
+  than 2 mV at typical, towards q low, and the slow offset bench found trips
+  of about 125 mV at 0.2 V, or none between -156 and +135 mV. The x and y
+  nets carry nearly equal extracted loads (64.5 and 64.3 fF), so the cause
+  is elsewhere in the drawing, perhaps the clock and late-clock routes or
+  the reader pockets on one side of each row. Not found and not mended; the
+  rows are listed.
+- The column bench needs about 2430 s of CPU a conversion with the drawn
+  blocks extracted and reltol 1e-4. In the CI run, with its nine
+  conversions and the resolution runs sharing eight cores, fast finished in
+  3584 s and typical and slow were stopped at the bench's 60 minutes. The
+  fast corner converted to 0.90 LSB (codes 40, 145 and 248 against 40.3,
+  145.9 and 247.5), since CDS removes a constant offset.
+
 Resolution at slow, still missed
 --------------------------------
 
