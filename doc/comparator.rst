@@ -156,6 +156,24 @@ and an 8 um C0. Blank cells were not run.
 "miss" is a decision of the wrong sign or none within the 200 ns half
 period, which the bench reads as 400 ns.
 
+With the comparator, level shifter and coupling network extracted (the CI
+run of ``signoff run signoff/column.toml``), the grid gave:
+
+=========  =========  =========  =========
+cm         tt (ns)    slow (ns)  fast (ns)
+=========  =========  =========  =========
+0 V        17.6       66.5       8.2
+0.25 vdd   miss       miss       9.0
+0.5 vdd    miss       miss       16.3
+0.75 vdd   23.6       99.9       9.4
+1.0 vdd    16.7       60.1       7.7
+=========  =========  =========  =========
+
+The extracted x and y carry about 64 fF each against the schematic's
+16 fF estimate, which slows every point, and the misses at typical are the
+rising decision alone: the drawn comparator has a systematic offset of more
+than 2 mV (design failures note, extracted comparator).
+
 The cm = vdd column at slow was mended at its cause. With the readers of x
 and y on ``vpb``, the winning node stopped at 0.38 V (six input stacks fully
 on against the feedback PMOS) and B2 read it as low, so q and qb were both
