@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who read only the
-specification and the plan, worked concrete cases through it by hand and
+specification and the plan, worked concrete cases through it without simulation and
 reported faults they could show with a failing case. A second reading of the
 plan added two cases (O1 and O2). Each row gives the failing case, its
 severity, what the design does about it, and the test or run that covers it.
@@ -345,7 +345,7 @@ Review of the first cut and of the revised plan
 
 The first cut was reviewed by reading it and rerunning its benches in scratch
 copies (cases F1 to F10), and the revised plan by a reviewer who worked cases
-by hand (G1 to G4). The fixes are in the present design. Each row says what
+without simulation (G1 to G4). The fixes are in the present design. Each row says what
 covers the case now.
 
 .. list-table::

@@ -142,7 +142,7 @@ dummies (the drawing before the schematic moved their n-well), and the
 block is 1198 um2. With 24 feedback units a side (the schematic made with
 ``--feedback-units 24``) the script draws a block that is also clean in DRC
 and matched in LVS, with the readers' n-well on either net (1879 um2 on
-``vdd``, 1321 um2 on ``vpb``). Those runs were made by hand in ``build/``
+``vdd``, 1321 um2 on ``vpb``). Those runs were made with the script alone in ``build/``
 and are not part of a configuration.
 
 Results
