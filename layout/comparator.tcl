@@ -1,19 +1,7 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-# the comparator's contacts carry a wider metal1 landing on viali
-proc via {type x y} {
-    array set size {viali 0.17 via1 0.26 via2 0.28 via3 0.32}
-    array set below {viali locali via1 metal1 via2 metal2 via3 metal3}
-    array set above {viali metal1 via1 metal2 via2 metal3 via3 metal4}
-    set half [expr {$size($type) / 2.0}]
-    set pad [expr {$half + 0.06}]
-    if {$type ne "viali"} {
-        rect $below($type) [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] [expr {$y + $pad}]
-    }
-    set side [expr {$type eq "viali" ? $half + 0.03 : $half}]
-    rect $above($type) [expr {$x - $side}] [expr {$y - $pad}] [expr {$x + $side}] [expr {$y + $pad}]
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+# wider metal1 landing on every viali contact
+set viali_widen 0.03
 
 load comparator -silent
 

@@ -3,7 +3,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# a script may widen the metal1 landing of viali by setting viali_widen (um a side)
+set viali_widen 0
+
 proc via {type x y} {
+    global viali_widen
     array set size {viali 0.17 via1 0.26 via2 0.28 via3 0.32}
     array set below {viali locali via1 metal1 via2 metal2 via3 metal3}
     array set above {viali metal1 via1 metal2 via2 metal3 via3 metal4}
@@ -12,7 +16,8 @@ proc via {type x y} {
     if {$type ne "viali"} {
         rect $below($type) [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] [expr {$y + $pad}]
     }
-    rect $above($type) [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] [expr {$y + $pad}]
+    set side [expr {$type eq "viali" ? $half + $viali_widen : $half}]
+    rect $above($type) [expr {$x - $side}] [expr {$y - $pad}] [expr {$x + $side}] [expr {$y + $pad}]
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
