@@ -194,6 +194,11 @@ with nominal devices, unless a line says otherwise.
   NAND2 NMOS outrun its hvt PMOS by far more than the feedback count can
   make up, so no count serves both this case and the slow corner's middle.
   Listed.
+- At the sf crossing at 0 C and 0.95 V the wells drew 7.6 uA against the
+  5 uA row (``make crossings``, schematic), where the slow corner drew
+  3.7 uA. The schematic's cells carry no junction areas (design review,
+  case H5), and the run was not repeated on the extracted comparator, whose
+  well current at the sign-off corners is at most 0.26 uA (CI run). Listed.
 - The first offset deck ended 0.4 us after its second sweep, before the
   evaluation that closes the sweep, and every sample failed with "the table
   ends inside a sweep". The deck now runs 1.2 us past it.

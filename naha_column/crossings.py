@@ -97,6 +97,10 @@ def record(config, folders, command):
     measured = []
     for folder in folders:
         measured.extend(values(folder))
+    reached = {where.split()[0] for _, where, _, _, _ in measured}
+    missing = [name for name in defined if name not in reached]
+    if missing:
+        raise RecordError(f"no value at {', '.join(missing)}: a run there failed or was not made")
 
     lines = [
         "Crossings of the ranges",

@@ -50,3 +50,11 @@ def test_values_off_the_grid_are_left_out(tmp_path):
     text = record(config, [tmp_path / "runs"], "make crossings")
     assert "cm_frac=1.0" not in text
     assert "cm_frac=0.35" in text
+
+
+def test_corner_without_values_fails(tmp_path):
+    config = write_config(tmp_path)
+    config.write_text(config.read_text() + '\n[[corner]]\nname = "fs_hot"\nprocess = "fs"\nvdd = 0.95\ntemp = 70\n')
+    write_values(tmp_path / "runs", ["resolution,sf_cold cm_frac=0,12.5,ns,schematic\n"])
+    with pytest.raises(RecordError):
+        record(config, [tmp_path / "runs"], "make crossings")
