@@ -53,8 +53,8 @@ set i3 0
 set i4 0
 set half_feedback [expr {$feedback_units / 2}]
 set row_halves(0) [list \
-    [concat [interleave i1 i2 $input_units 1] xdi_0] \
-    [concat [interleave i1 i2 $input_units 1] xdi_1]]
+    [concat [interleave i1 i2 $input_units 1] xdg_0] \
+    [concat [interleave i1 i2 $input_units 1] xdi_0]]
 set row_halves(1) [list \
     [concat [interleave i4 i3 $half_feedback 1] xdf_0] \
     [concat [interleave i4 i3 $half_feedback 1] xdf_1]]
@@ -111,7 +111,7 @@ proc slot_x {side index} {
 
 # nets on A B Y of every cell, from the schematic
 array set nets {
-    xdi {vdd vdd open}  xdf {vdd vdd open}
+    xdi {vdd vdd open}  xdg {vss vss open}  xdf {vdd vdd open}
     xi1 {inp ck x}   xi2 {inn ck y}   xi3 {ck_late y x}   xi4 {ck_late x y}
     xb1 {vdd x xb}   xb2 {vdd y yb}   xb3 {vdd xb xset}   xb4 {vdd yb yset}
     xi5 {xset qb q}  xi6 {yset q qb}
@@ -291,13 +291,14 @@ if {$reader_nwell eq "vdd"} {
 
 # ROUTES
 # In rows 0 to 2 every net has a place: a metal3 track (t0 to t3, one per 0.66 um) or
-# a metal1 line under or over the pins (low, high), or the vdd rail. Row 3 takes its
+# a metal1 line under or over the pins (low, high), or the vdd or vss rail. Row 3 takes its
 # nets to tracks in a channel above it. Each pin carries an mcon and, for metal3, a
 # via1 and a metal2 stub to its track. Tracks are 0.34 um wide, so that their vias
 # keep the enclosure without pads that would reach the next track.
 set track_pitch 0.66
 array set place {
     0,ck low     0,inp t0     0,x t1       0,y t2       0,inn t3     0,vdd rail
+    0,vss ground
     1,ck_late t0 1,xb t0      1,yb t0      1,x t1       1,y t2
     1,xhighb t3  1,yhighb t3  1,same low   1,vdd rail
     2,ck_late t0 2,x t2       2,y t1       2,same t3    2,vdd rail
@@ -306,6 +307,23 @@ array set place {
 
 if {$reader_nwell eq "vdd"} {
     array set place {1,xhighb t0 1,yhighb t0 1,same t3}
+}
+
+# In row 0, ck runs on the low line in the left half and on the high line in the
+# right half. The two lines lie mirrored about the middle of the x and y tracks, so
+# that x and y each pass over ck's line and stubs in one half. With ck on the low
+# line alone, x carried 0.27 fF more from ck than y, and the common-mode fall of x
+# and y when ck_late rises turned that into a wrong decision at 2 mV.
+proc place_of {row net x} {
+    global place
+    if {$row == 0 && $net eq "ck" && $x > 0} {
+        return high
+    }
+    return $place($row,$net)
+}
+
+proc lane {where} {
+    return [expr {$where eq "low" ? 0.6 : 2.04}]
 }
 
 proc row_y {row offset} {
@@ -377,15 +395,18 @@ foreach net [array names reach] {
         if {$row == 3} {
             set where [expr {[info exists place(3,$net)] ? $place(3,$net) : "up"}]
         } else {
-            set where $place($row,$net)
+            set where [place_of $row $net $x]
         }
         via viali $x $y
         switch -glob $where {
             rail {
                 rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [row_y $row 2.5]
             }
+            ground {
+                rect metal1 [expr {$x - 0.115}] [row_y $row 0.22] [expr {$x + 0.115}] $y
+            }
             low - high {
-                set line [row_y $row [expr {$where eq "low" ? 0.6 : 1.8}]]
+                set line [row_y $row [lane $where]]
                 rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $line
                 widen $row,$net,$where $x
             }
@@ -414,10 +435,10 @@ foreach net [array names risers] {
             lappend ends [list $x channel]
             continue
         }
-        set where $place($row,$net)
+        set where [place_of $row $net $x]
         widen $row,$net,$where $x
         if {$where in {low high}} {
-            set ly [row_y $row [expr {$where eq "low" ? 0.6 : 1.8}]]
+            set ly [row_y $row [lane $where]]
             via via1 $x $ly
             rect metal2 [expr {$x - 0.14}] [expr {$ly - 0.2}] [expr {$x + 0.14}] [expr {$ly + 0.2}]
             rect metal3 [expr {$x - 0.3}] [expr {$ly - 0.3}] [expr {$x + 0.3}] [expr {$ly + 0.3}]
@@ -463,6 +484,13 @@ if {$reader_nwell eq "vdd"} {
     cover {1,same,t3 2,same,t3}
 }
 
+# y's track in row 0 runs on past x's at the left end by this many um. The readers'
+# outputs land on track t0 of row 1, beside x, and leave x about 0.06 fF heavier than
+# y. At 0.5 vdd, tt, the fall of x and y together when ck_late rises turned that into
+# a wrong decision at 2 mV; the runs are in the design failures note.
+set y_balance 0.37
+lset span(0,y,t2) 0 [expr {[lindex $span(0,y,t2) 0] - $y_balance}]
+
 # draw the row segments
 foreach key [array names span] {
     lassign [split $key ,] row net where
@@ -471,7 +499,7 @@ foreach key [array names span] {
     }
     lassign $span($key) low high
     if {$where in {low high}} {
-        set ly [row_y $row [expr {$where eq "low" ? 0.6 : 1.8}]]
+        set ly [row_y $row [lane $where]]
         rect metal1 [expr {$low - 0.1}] [expr {$ly - 0.1}] [expr {$high + 0.1}] [expr {$ly + 0.1}]
     } else {
         # a one-pin segment is stretched to the metal3 minimum area

@@ -55,9 +55,12 @@ def nand_cells(input_units, feedback_units, reader_nwell):
     for index in range(feedback_units):
         cells.append(("feedback gates I4", f"I4_{index}", 1, "ck_late", "x", "y", "vnb", "vpb"))
 
-    # dummies at the ends of the unit rows in the layout, inputs high and outputs open
+    # dummies at the ends of the unit rows in the layout, outputs open
+    # The input row's dummy at the end where ck runs on the lane above the pins has its
+    # inputs on vss, so that its ties run down and leave that lane free; the other's are high.
     for index in range(INPUT_DUMMIES):
-        cells.append(("dummies", f"DI_{index}", 1, "vdd", "vdd", f"dummy_i{index}", "vss", "vpb"))
+        tie = "vss" if index == 1 else "vdd"
+        cells.append(("dummies", f"DI_{index}", 1, tie, tie, f"dummy_i{index}", "vss", "vpb"))
     for index in range(FEEDBACK_DUMMIES):
         cells.append(("dummies", f"DF_{index}", 1, "vdd", "vdd", f"dummy_f{index}", "vnb", "vpb"))
 

@@ -201,8 +201,8 @@ C {lab_pin.sym} 1080 -280 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 1080 -240 0 0 {name=l134 lab=vdd}
 C {lab_pin.sym} 1200 -260 0 1 {name=l135 lab=dummy_i0}
 C {sky130_stdcells/nand2_1.sym} 1140 -180 0 0 {name=xdi_1 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1080 -200 0 0 {name=l136 lab=vdd}
-C {lab_pin.sym} 1080 -160 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} 1080 -200 0 0 {name=l136 lab=vss}
+C {lab_pin.sym} 1080 -160 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 1200 -180 0 1 {name=l138 lab=dummy_i1}
 C {sky130_stdcells/nand2_1.sym} 1140 -100 0 0 {name=xdf_0 VGND=vss VNB=vnb VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1080 -120 0 0 {name=l139 lab=vdd}
