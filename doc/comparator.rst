@@ -156,23 +156,31 @@ and an 8 um C0. Blank cells were not run.
 "miss" is a decision of the wrong sign or none within the 200 ns half
 period, which the bench reads as 400 ns.
 
-With the comparator, level shifter and coupling network extracted (the CI
-run of ``signoff run signoff/column.toml``), the grid gave:
+With the comparator, level shifter and coupling network extracted
+(``signoff sim signoff/column.toml resolution --corner tt,slow,fast``, on the
+layout that balances x and y), the grid gave:
 
 =========  =========  =========  =========
 cm         tt (ns)    slow (ns)  fast (ns)
 =========  =========  =========  =========
-0 V        17.6       66.5       8.2
-0.25 vdd   miss       miss       9.0
-0.5 vdd    miss       miss       16.3
-0.75 vdd   23.6       99.9       9.4
-1.0 vdd    16.7       60.1       7.7
+0 V        17.6       66.4       8.2
+0.25 vdd   25.5       miss       9.0
+0.5 vdd    61.7       miss       12.0
+0.75 vdd   23.2       98.5       9.3
+1.0 vdd    16.6       59.7       7.7
 =========  =========  =========  =========
 
 The extracted x and y carry about 64 fF each against the schematic's
-16 fF estimate, which slows every point, and the misses at typical are the
-rising decision alone: the drawn comparator has a systematic offset of more
-than 2 mV (design failures note, extracted comparator).
+16 fF estimate, which slows every point. At typical and low common mode
+the whole decision is taken while x and y fall together after ``ck_late``
+rises, so x and y must match to about 0.1 % of their capacitance. The first
+drawing had 0.23 fF more on x and missed the rising decision at 0.25 and
+0.5 vdd; the layout now balances them to 0.01 fF (design failures note,
+extracted comparator). At slow, 0.25 and 0.5 vdd, the comparator decides
+the wrong way round: the wiring from ``ck_late`` to x and y (9.9 fF each)
+lifts both above vdd on the late clock's edge, and the input PMOS then
+conduct backwards, the first cut's mechanism above. Removing only those two
+capacitors from the extracted netlist gives 147.9 ns at 0.25 vdd.
 
 The cm = vdd column at slow was mended at its cause. With the readers of x
 and y on ``vpb``, the winning node stopped at 0.38 V (six input stacks fully

@@ -275,15 +275,56 @@ with the comparator, level shifter and coupling network extracted.
 
 - At typical the resolution bench missed the rising decision (inp 2 mV
   above inn) at 0.25 and 0.5 of vdd, while the falling one came in 24 and
-  43 ns, and at slow and 0.25 of vdd q stayed low even for the 20 mV preset.
-  The schematic decided both ways at those points (12.6 and 26.8 ns at
-  typical). The drawn comparator therefore has a systematic offset of more
-  than 2 mV at typical, towards q low, and the slow offset bench found trips
-  of about 125 mV at 0.2 V, or none between -156 and +135 mV. The x and y
-  nets carry nearly equal extracted loads (64.5 and 64.3 fF), so the cause
-  is elsewhere in the drawing, perhaps the clock and late-clock routes or
-  the reader pockets on one side of each row. Not found and not mended; the
-  rows are listed.
+  43 ns. The schematic decided both ways there (12.6 and 26.8 ns). A rerun
+  of the 0.25 vdd deck with x and y saved showed x and y held at vdd until
+  ``ck_late`` rose, then falling together by about 450 mV in 1.5 ns, with x
+  left 2.5 mV above y, the wrong way. Copies of the extracted netlist then
+  isolated the cause. With every wiring capacitor of the comparator
+  removed, the decision was right (12.6 ns). With the junction areas
+  removed, or the capacitors to ``same`` and ``vpb`` matched to their
+  mirror images, it stayed wrong. With the mirrored capacitors of x and y
+  set to their means, or 0.23 fF added from y to vss, it came right
+  (24.7 ns). So the cause was a 0.23 fF (0.4 %) excess of wiring
+  capacitance on x: x fell more slowly than y in the common-mode fall, by
+  more than the 2 mV input could outweigh. Most of it (0.27 fF) came from
+  ``ck``, whose metal1 line and stubs in the input row lay under the track
+  of x and not of y. ``ck`` now runs on the low line in the left half of
+  that row and on a line mirrored about the middle of the x and y tracks in
+  the right half, and the dummy unit at that end has its inputs on vss so
+  that its ties leave the upper line free. That left x 0.058 fF heavier
+  and 0.5 vdd still missed (48.5 ns falling, no rising decision), while the
+  same deck with 0.058 fF added to y decided in 63.8 ns. The remainder
+  comes from the readers' outputs, which land on track t0 of row 1 beside
+  x, and y's track in the input row now runs on 0.37 um past x's, which
+  leaves 0.009 fF between them. The comparator decides at 2 mV only while
+  x and y match to about 0.1 %, because at typical and low common mode the
+  whole decision is taken during that fall; the offset row, which samples
+  device mismatch only, does not see wiring mismatch of this kind.
+- At slow (ss, 0.95 V, 0 C) the extracted comparator decided the wrong way
+  round at 0.25 vdd, for the 20 mV presets as well as at 2 mV, and at 0.5
+  vdd it made no correct decision; the schematic decides at 0.25 vdd in
+  71.9 ns. The offset bench at slow and 0.2 V found trips near +120 mV or
+  none within its span, for the same reason. With x and y saved (resolution
+  deck, slow, 0.25 vdd, after the x and y balance above), x and y sit at vdd
+  until ``ck_late`` rises about 16 ns after ``ck``, then fall together, and
+  for inp 19.5 mV below inn x ends 7 mV below y at once and regenerates
+  that way. The schematic's deck shows the same wrong-way step, 5 mV, which
+  the input gates then reverse within 5 ns (69.6 ns to a right decision).
+  Copies of the extracted netlist, each run at slow and 0.25 vdd: with every
+  wiring capacitor removed, right (69.6 ns); with those on x and y removed,
+  right (103.6 ns); with all others removed, or the x-y capacitor alone, or
+  those from x and y to the supplies, or to inp and inn, wrong; with only
+  the two from ``ck_late`` to x and y removed (9.9 fF each), right
+  (147.9 ns). The rising edge of ``ck_late`` lifts x and y above vdd through
+  that wiring, and while they are above vdd the input gates' PMOS conduct
+  backwards, the one with the lower input harder, which is the first cut's
+  wrong-sign mechanism (comparator note) made larger by the drawing. Not
+  mended yet. The 9.9 fF comes from ``ck_late``'s track beside x in row 1
+  and beside y in row 2, its stubs across those tracks and the cells
+  themselves, so moving tracks removes only part of it. A matched
+  capacitance from ``lateb``, which falls as ``ck_late`` rises, onto x and
+  y would cancel the lift; it is the next attempt. Resolution at slow,
+  0.25 and 0.5 vdd, and offset_change stay listed.
 - The column bench needs about 2430 s of CPU a conversion with the drawn
   blocks extracted and reltol 1e-4. In the CI run, with its nine
   conversions and the resolution runs sharing eight cores, fast finished in
