@@ -2,7 +2,7 @@
 
 Each run is one colour: its measured shares as squares and its fitted curve as a line,
 both against the input difference less the fitted trip point. The frame spans -4 to +4
-sigma of the first run and 0 to 1 in share, with grid lines at every sigma and at 0.5.
+sigma of the widest run and 0 to 1 in share, with grid lines at every such sigma and at 0.5.
 """
 
 import argparse
@@ -51,7 +51,7 @@ def png(pixels):
 
 def draw(runs, path):
     pixels = np.full((HEIGHT, WIDTH, 3), 255, dtype=np.uint8)
-    scale = runs[0][1]
+    scale = max(sigma for _, sigma, _, _ in runs)
     left, right, top, bottom = MARGIN, WIDTH - MARGIN, MARGIN, HEIGHT - MARGIN
 
     def x_of(value):
