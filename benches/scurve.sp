@@ -9,13 +9,18 @@ naha-column comparator input-referred noise from a transient S-curve with seeded
 * levels are centred on it.
 .param cm=0.1
 * noise_step is kept off the clock's nanosecond grid: a noise breakpoint a rounding error
-* away from a clock corner stops the transient. Every step of the source is a breakpoint,
-* which sets the run time, so the period is half the converter's.
+* away from a clock corner stops the transient.
 .param noise_step=0.9713n
+* Every transient point is set by the step ceiling, so the run time follows the simulated
+* time. The period stays half the converter's because decisions near the trip at 0.35 V
+* take up to 54 ns from the clock's fall.
 .param period=200n
 .param coarse_spacing=2m
-.param fine_spacing=0.12m
-.param fine_hold=8
+.param fine_hold=7
+* The noisy levels are spaced by level_sigmas times the noise that expected_window would
+* give from the .noise density, so that they span 2.5 sigma either side at any common mode.
+.param expected_window=1.53n
+.param level_sigmas=0.5
 * At a 1 ns ceiling the noiseless decisions at 0.1 V changed sign at random over 8 mV, and
 * at 0.1 ns they change once.
 .param step_ceiling=0.1n
@@ -23,7 +28,8 @@ naha-column comparator input-referred noise from a transient S-curve with seeded
 .csparam noise_step={noise_step}
 .csparam period={period}
 .csparam coarse_spacing={coarse_spacing}
-.csparam fine_spacing={fine_spacing}
+.csparam expected_window={expected_window}
+.csparam level_sigmas={level_sigmas}
 .csparam fine_hold={fine_hold}
 .csparam step_ceiling={step_ceiling}
 .csparam rail={vdd}
@@ -69,9 +75,10 @@ vstep stair 0 pwl(0 {cm+centre-5*spacing}
 vlevel setn 0 {cm}
 
 * PRESETS
-* Every other period inp sits 20 mV low, so that each timed decision follows a low one, as
-* it does in a rising ramp. Without them the decision after a high one was seen to change
-* sign at random over several millivolts at 0.1 V.
+* Every other period inp sits 20 mV above the level, as the column sits above a rising
+* ramp before their crossing, so that each timed decision follows one with q high.
+* Without them the decision after one with q low was seen to change sign at random over
+* several millivolts at 0.1 V.
 vpreset stair setp pulse(-20m 0 {period+period/4} 1n 1n {period-2n} {2*period})
 
 * SOURCES AT THE COMPARATOR INPUTS
@@ -134,6 +141,7 @@ if metastable < 0
 end
 alter vfb dc = $&metastable
 noise v(xcomparator.x) vnoisep dec 20 1Meg 1G
+rusage time
 setplot previous
 let density = inoise_spectrum^2
 let const.half_density = density[40]
@@ -147,6 +155,10 @@ echo "density_10meg_v2hz = $&density_10meg"
 echo "density_1g_v2hz = $&density_1g"
 let sigma_mv = 1e3 * sigma
 echo "source_sigma_mv = $&sigma_mv"
+let expected_sigma = sqrt(half_density / expected_window * (1 - noise_step / (3 * expected_window)))
+let level_spacing = level_sigmas * expected_sigma
+let spacing_mv = 1e3 * level_spacing
+echo "level_spacing_mv = $&spacing_mv"
 
 * NOISELESS PASSES
 * one period a level, first coarse_spacing apart about zero, then a tenth of that about
@@ -162,12 +174,18 @@ while pass lt 2
   save setp setn q qb
   let t_stop = 2 * levels * period
   tran 1n $&t_stop 0 $&step_ceiling
+  rusage time tranpoints trantime
   let level = 0
   let low = -1
   let high = -1
   while level lt levels
     let t_at = (2 * level + 1) * period + read_delay
     meas tran decided find v(q) at=$&t_at
+    meas tran other find v(qb) at=$&t_at
+    if abs(decided - other) lt rail / 2
+      echo "scurve: q and qb not split at the read of noiseless pass $&pass, level $&level"
+      quit 1
+    end
     if decided gt rail / 2
       if high lt 0
         let high = level
@@ -192,7 +210,7 @@ echo "noiseless_trip_mv = $&trip_mv"
 
 * NOISY PASS
 alterparam centre = $&centre_found
-alterparam spacing = $&fine_spacing
+alterparam spacing = $&level_spacing
 alterparam hold = $&fine_hold
 alterparam noise_sigma = $&sigma
 alterparam source_step = $&noise_step
@@ -200,6 +218,7 @@ reset
 save setp setn q qb
 let t_stop = 2 * levels * fine_hold * period
 tran 5n $&t_stop 0 $&step_ceiling
+rusage time tranpoints trantime
 linearize q qb setp setn
 wrdata scurve.dat q qb setp setn
 echo "period_s $&period" > scurve_settings.txt
@@ -211,6 +230,7 @@ echo "half_density_v2hz $&half_density" >> scurve_settings.txt
 echo "source_sigma_v $&sigma" >> scurve_settings.txt
 echo "noise_step_s $&noise_step" >> scurve_settings.txt
 echo "cm_v $&cm" >> scurve_settings.txt
+echo "level_spacing_v $&level_spacing" >> scurve_settings.txt
 rusage time
 .endc
 .end
