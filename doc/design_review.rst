@@ -388,8 +388,9 @@ covers the case now.
        offset benches.
    * - F7
      - The noise row rested on an assumed 10 ns window.
-     - S-curve at 0.1 V (1.53 ns), used by the noise deck; the mid-scale
-       S-curve is listed as not run.
+     - S-curve at 0.1 V (1.53 ns, 1.63 ns on the present comparator), used
+       by the noise deck; the mid-scale S-curve was run and gave no window
+       (wider than its sources allow), and is listed.
    * - F8
      - The offset measurement accepted any width of mixed decisions.
      - It fails on a band wider than three steps; pytest

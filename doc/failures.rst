@@ -62,11 +62,30 @@ Noise
   took the comparator at 0.5 V and 1.0 V, the crossings of vrst at 0.5 V,
   where the input gates' density is highest. At the present crossings
   (0.1 V, 0.35 V and 0.7 V) it reads 1.90 mV. The window is known only at
-  0.1 V.
+  0.1 V (1.63 ns on the present comparator).
 - The S-curve bench at a 1 ns step ceiling gave noiseless decisions at
   0.1 V and typical that changed sign at random from -4 mV to +4 mV, with
   and without a preset low decision before each. At 0.1 ns they change sign
   once, between -2 mV and 0 mV. The bench runs at 0.1 ns.
+- The mid-scale S-curve could not have resolved its noise with the bench's
+  fixed levels. At 0.35 V one half's density is 3.36e-15 V^2/Hz, eleven
+  times that at 0.1 V, so the noise there is about 1.3 mV, while eleven
+  levels 0.12 mV apart span only 0.6 mV either side. A run with one decision
+  a level fitted its trip outside the levels. The levels are now spaced by
+  half the sigma that the .noise density gives for a 1.53 ns window.
+- Halving the S-curve's period to halve its run time failed at 0.35 V: q
+  and qb had not split at the read, 43 ns after the clock's fall, in the
+  first noiseless pass. A noiseless pass with x and y saved showed decisions
+  at 0.35 V taking 40 to 54 ns from the fall at 2.3 mV and less (33 ns with
+  the 20 mV preset). The period stays 200 ns.
+- At 0.35 V the S-curve is wider than its noise sources can make it (2.2 mV
+  fitted, 1.52 mV at most), and at 3.3 mV above the trip three of seven
+  decisions were low. Either the comparator integrates for less than the
+  sources' 0.97 ns step there, or it makes wrong decisions that the noise
+  does not explain, such as the small wrong-way split at the ck_late edge
+  near 0.3 V (column entries below). Not found yet, and listed. The next run
+  should save x, y and ck_late in the noisy pass and shorten the source's
+  step.
 - Noise sources stepping every 0.2 ns and 0.5 ns stopped the transient at
   2 ns ("timestep too small"), where a noise breakpoint fell a rounding
   error away from the corner of the clock's edge. The step is now 0.9713 ns,

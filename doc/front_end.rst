@@ -239,51 +239,100 @@ density of one half from a .noise analysis of the same comparator with its
 loop opened (the density at 100 MHz, above most of the flicker noise). The
 inputs sit behind 1 pF and 20 kohm, in place of the coupling capacitors. A
 noiseless pass finds the trip point, and the input difference then steps
-through eleven levels 0.12 mV apart about it. Every timed decision follows a
-decision 20 mV low, as in a rising ramp. A cumulative Gaussian is fitted to
-the share of decisions with ``q`` high by maximum likelihood, and its sigma
-is the comparator's input-referred noise, both halves together. The window
-t follows from sigma squared = density / t, less the share that the
-sources lose by holding each value.
+through eleven levels about it, seven timed decisions at each. Every timed
+decision follows a decision with ``inp`` 20 mV above the level, as the
+column sits above a rising ramp before their crossing. A cumulative Gaussian
+is fitted to the share of decisions with ``q`` high by maximum likelihood,
+and its sigma is the comparator's input-referred noise, both halves
+together. The window t follows from sigma squared = density / t, less the
+share that the sources lose by holding each value.
 
-Run: ``signoff sim signoff/records/noise_scurve.toml scurve --corner tt --at
-cm=0.1`` (``make noise-scurve`` runs both common modes), 0.1 ns step ceiling,
-on the comparator with 16 feedback units, its readers of x and y on ``vpb``
-and an 8 um late-clock capacitor:
+The levels are spaced by half the sigma that a 1.53 ns window would give
+from the measured density, so they span 2.5 sigma either side of the trip
+at any common mode. At 0.1 V that is 0.197 mV, and at 0.35 V 0.658 mV.
 
-====================  ============================
-Figure                tt, cm = 0.1 V
-====================  ============================
-one half's density    2.98e-16 V^2/Hz at 100 MHz
-noiseless trip        -0.9 mV
-fitted trip           -0.92 mV
-sigma, both halves    0.39 mV rms
-window t              1.53 ns
-bandwidth 1/(2 t)     326 MHz
-decisions             8 at each of 11 levels
-====================  ============================
+Run: ``make noise-scurve JOBS=2``, that is ``signoff sim
+signoff/records/noise_scurve.toml scurve --corner tt`` at cm = 0.1 V and
+0.35 V, 0.1 ns step ceiling, on the present comparator extracted:
+
+====================  =====================  =====================
+Figure                tt, cm = 0.1 V         tt, cm = 0.35 V
+====================  =====================  =====================
+one half's density    3.02e-16 V^2/Hz        3.36e-15 V^2/Hz
+level spacing         0.197 mV               0.658 mV
+noiseless trip        -0.9 mV                +0.3 mV
+fitted trip           -0.98 mV                    not fitted
+sigma, both halves    0.385 mV rms                    2.2 mV rms (see below)
+window t              1.63 ns                    below 0.97 ns
+bandwidth 1/(2 t)     306 MHz                    not resolved
+decisions             7 at each of 11        7 at each of 11
+====================  =====================  =====================
 
 .. image:: scurve.png
 
 The picture shows the share of decisions with ``q`` high (squares) and the
-fitted curve against the input difference less the fitted trip, from -4 to
-+4 sigma, with grid lines at every sigma.
+fitted curve at 0.1 V against the input difference less the fitted trip,
+from -4 to +4 sigma, with grid lines at every sigma. The 0.35 V run has no
+fit, so it is not drawn.
 
-The window is 1.5 ns, well short of the 4.3 ns that the noise row needs.
-With 88 decisions the sigma is known to about 25 % and the
-window to about 50 %. The source's 0.97 ns step is close to the window, so
-a shorter window would not be resolved. The noise estimate now integrates
-the comparator's density up to 326 MHz and stays an estimate. Taken at
-0.5 V and 1.0 V, the crossing range of vrst at 0.5 V, it read 4.99 mV at
-typical. At the crossing range of vrst at 0.1 V (0.1 V, 0.35 V and 0.7 V)
-it reads ``comparator_mv`` 1.81 mV and ``input_noise_mv`` 1.90 mV at typical
-(``signoff sim signoff/column.toml noise --corner tt``, the present
-comparator extracted), within the row. The window was measured at 0.1 V
-only and is applied at all three common modes. At 0.35 V one half's density read 2.5e-15 V^2/Hz, eight times
-that at 0.1 V, in the .noise step of the mid-scale run that was stopped. The mid-scale run at 0.35 V was not made (one common mode took 44
-minutes), so ``make noise-scurve`` is kept outside CI. The comparator in
-main has since moved its readers of x and y to a vdd n-well and its
-late-clock capacitor to 4 um, and the S-curve has not been run on it.
+At 0.1 V the window is 1.63 ns against the 1.53 ns recorded on the earlier
+comparator with 88 decisions 0.12 mV apart, so the new spacing and count
+reproduce it. With 77 decisions over 2.5 sigma either side, the Fisher
+information of the fitted curve gives sigma to about 19 % and the window to
+about 38 %, as for the earlier 88 over 1.5 sigma. The window is well short of
+the 4.3 ns that the noise row needs.
+
+At 0.35 V the decisions at input differences from -3.0 mV to +3.6 mV
+(noiseless trip +0.3 mV), seven at each level, were 0, 0, 1, 1, 4, 4, 5, 6, 6, 7 and 4 high. A
+fitted sigma of 2.2 mV is more than the sources can give with any window as
+long as their 0.97 ns step (1.52 mV), and the top level, 3.3 mV above the
+trip, decided low three times in seven. The post-processing therefore stops
+with no window, and the mid-scale window is not measured. The curve shows
+either a window shorter than the source step, which the bench cannot
+resolve, or decisions that the injected noise does not explain (design
+failures note).
+
+The noise deck keeps 1.53 ns and stays an estimate. It reads
+``input_noise_mv`` 1.90 mV at typical with 1.53 ns and 2.19 mV with 0.97 ns
+(``comparator_mv`` 1.81 and 2.11 mV, ``signoff sim signoff/column.toml noise
+--corner tt --at comparator_window=1.53n,0.97n``). Mid-scale is its worst
+common mode, so until the 0.35 V curve is explained the deck should take
+0.97 ns, the shortest window that the S-curve bench can show, which still
+meets the row with less margin.
+
+Note that the comparator's output latch holds the previous decision, so a
+timed decision that has not finished by the read counts as ``q`` high, like
+the preset before it. The read comes 93 ns after the clock's fall, and the
+slowest noiseless decision seen at 0.35 V took 54 ns.
+
+S-curve run time
+----------------
+
+Every transient point of the bench is set by the 0.1 ns step ceiling, so the
+run time follows the simulated time. A short run of the earlier bench with
+one noisy decision a level (``signoff sim signoff/records/noise_scurve.toml
+scurve --corner tt --at cm=0.35,0.1 --at fine_hold=1``, two jobs on the
+shared 8 cores) gave:
+
+================================  =========  =======  ============
+Step                              simulated  points   CPU
+================================  =========  =======  ============
+DC sweep and .noise                                   18 s
+noiseless pass, each of two       4.4 us     44,422   259 to 268 s
+noisy pass, one decision a level  4.4 us     59,374   359 to 364 s
+================================  =========  =======  ============
+
+The noise sources' breakpoints add a third to the noisy pass's points. With
+eight decisions a level the noisy pass is 35.2 us, about 475,000 points and
+48 minutes, four fifths of a common mode's 57 minutes. The present bench
+takes 77 decisions (30.8 us, 415,327 points, 2435 s and 2450 s of CPU in the
+run above) and about 49 minutes a common mode, so ``make noise-scurve``
+stays outside CI. Two cuts that would go further were ruled out:
+
+- Halving the period failed at 0.35 V, where decisions near the trip take up
+  to 54 ns from the clock's fall (design failures note).
+- A coarser ceiling changes the decisions. At 1 ns the noiseless decisions
+  at 0.1 V changed sign at random over 8 mV.
 
 Runs
 ----
