@@ -342,8 +342,11 @@ with the comparator, level shifter and coupling network extracted.
   and beside y in row 2, its stubs across those tracks and the cells
   themselves, so moving tracks removes only part of it. A matched
   capacitance from ``lateb``, which falls as ``ck_late`` rises, onto x and
-  y would cancel the lift; it is the next attempt. Resolution at slow,
-  0.25 and 0.5 vdd, and offset_change stay listed.
+  y was tried as two ideal 9.9 fF capacitors in a copy of the extracted
+  netlist, and at slow and 0.25 vdd it still decided the wrong way round,
+  since ``lateb`` falls a gate delay before ``ck_late`` rises and the two
+  kicks do not meet. Resolution at slow, 0.25 and 0.5 vdd, and
+  offset_change stay listed.
 - The column bench needs about 2430 s of CPU a conversion with the drawn
   blocks extracted and reltol 1e-4. In the CI run, with its nine
   conversions and the resolution runs sharing eight cores, fast finished in
