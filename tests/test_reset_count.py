@@ -20,7 +20,10 @@ def table(count, steps=32, polarity=1, tail=4):
         decision[(time >= start + (count + 0.5) * STEP) & (time < start + steps * STEP + 0.5 * STEP)] = 1
     if polarity < 0:
         decision = 1 - decision
-    return {"time": time, "clk": clk, "cmp_en_in": enable, "decision": decision}
+    # inn rises 2 mV a step from 32 mV below inp, which holds at 0.1 V
+    inp = np.full_like(time, 0.1)
+    inn = inp - 32e-3 + 2e-3 * np.clip((time - start) / STEP, 0, steps)
+    return {"time": time, "clk": clk, "cmp_en_in": enable, "decision": decision, "inp": inp, "inn": inn}
 
 
 @pytest.mark.parametrize("count", [1, 16, 30, 31])
@@ -52,16 +55,25 @@ def test_table_cut_inside_the_ramp_fails():
         reset_count.reset_count({name: values[keep] for name, values in data.items()})
 
 
+def test_window_is_read_before_the_first_and_last_evaluations():
+    first, last = reset_count.window_mv(table(16))
+    assert first == pytest.approx(-32 + 0.45 * 2, abs=0.1)
+    assert last == pytest.approx(-32 + 31.45 * 2, abs=0.1)
+
+
 def test_main_prints_the_figures(tmp_path, capsys):
     data = table(14)
     path = tmp_path / "reset_count.dat"
-    names = ["time", "clk", "cmp_en_in", "decision"]
+    names = ["time", "clk", "cmp_en_in", "decision", "inp", "inn"]
     rows = np.column_stack([data[name] for name in names])
     np.savetxt(path, rows, header=" ".join(names), comments="")
     assert reset_count.main([str(path)]) == 0
     printed = capsys.readouterr().out
     assert "count = 14" in printed
     assert "clipped = 0" in printed
+    figures = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(figures["first_mv"]) == pytest.approx(-31.1, abs=0.1)
+    assert float(figures["last_mv"]) == pytest.approx(30.9, abs=0.1)
 
 
 def test_main_fails_on_a_missing_vector(tmp_path):
