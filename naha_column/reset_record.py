@@ -12,6 +12,7 @@ from naha_column.column import RESET_STEPS
 
 FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 FIGURE = re.compile(r"^(?P<name>count|clipped) = (?P<value>-?\d+)$")
+WINDOW = re.compile(r"^(?P<name>first_mv|last_mv) = (?P<value>-?\d+\.?\d*(?:e[-+]?\d+)?)$")
 
 
 @dataclass
@@ -20,6 +21,8 @@ class Sample:
     number: int
     count: int | None = None
     clipped: bool | None = None
+    first_mv: float | None = None
+    last_mv: float | None = None
     failure: str = ""
 
     @property
@@ -43,15 +46,19 @@ def read_sample(folder):
         sample.failure = "the simulation ended without its table"
         return sample
     lines = post.read_text().splitlines()
-    figures = {}
+    figures, window = {}, {}
     for line in lines:
         found = FIGURE.match(line.strip())
         if found:
             figures[found["name"]] = int(found["value"])
+        found = WINDOW.match(line.strip())
+        if found:
+            window[found["name"]] = float(found["value"])
     if set(figures) != {"count", "clipped"}:
         sample.failure = next((line.strip() for line in lines if line.strip()), "post.log is empty")
         return sample
     sample.count, sample.clipped = figures["count"], bool(figures["clipped"])
+    sample.first_mv, sample.last_mv = window.get("first_mv"), window.get("last_mv")
     return sample
 
 
@@ -92,14 +99,24 @@ def record(samples, command):
     if counts.size:
         lines += [f"Unclipped counts: mean {counts.mean():.2f}, sigma {counts.std(ddof=1) if counts.size > 1 else 0:.2f} "
                   f"steps, from {int(counts.min())} to {int(counts.max())}.", ""]
+    windows = np.array([(sample.first_mv, sample.last_mv) for sample in samples
+                        if sample.first_mv is not None and sample.last_mv is not None], dtype=float).reshape(-1, 2)
+    if windows.size:
+        lines += ["The window is inn - inp before the evaluations of the first and last counted steps, read",
+                  "while the comparator is idle. A column whose raw offset lies inside it gives a count.",
+                  f"Over {len(windows)} samples it runs from {windows[:, 0].mean():.2f} mV to {windows[:, 1].mean():.2f} mV "
+                  f"on average, from {windows[:, 0].min():.2f} to {windows[:, 0].max():.2f} mV at its start",
+                  f"and from {windows[:, 1].min():.2f} to {windows[:, 1].max():.2f} mV at its end.", ""]
 
-    lines += ["======  =====  =======================================", "Sample  Count  Result",
-              "======  =====  ======================================="]
+    rule = "======  =====  ========  ========  ======================================="
+    lines += [rule, "Sample  Count  First mV  Last mV   Result", rule]
     for sample in samples:
         result = {"inside": "inside", "low": "clipped at 0", "high": "no crossing"}.get(sample.kind, sample.failure)
         count = "" if sample.count is None else str(sample.count)
-        lines.append(f"{sample.number:<6}  {count:<5}  {result}")
-    lines += ["======  =====  =======================================", ""]
+        first = "" if sample.first_mv is None else f"{sample.first_mv:.2f}"
+        last = "" if sample.last_mv is None else f"{sample.last_mv:.2f}"
+        lines.append(f"{sample.number:<6}  {count:<5}  {first:<8}  {last:<8}  {result}")
+    lines += [rule, ""]
     return "\n".join(lines)
 
 

@@ -46,3 +46,13 @@ def test_main_writes_the_record(tmp_path):
 def test_garbled_figure_is_a_failure(tmp_path):
     sample(tmp_path, 1, "count = sixteen\nclipped = 0\n")
     assert reset_record.read_samples(tmp_path)[0].kind == "failed"
+
+
+def test_window_figures_are_tabulated(tmp_path):
+    sample(tmp_path, 1, "count = 31\nclipped = 1\nfirst_mv = -33.512\nlast_mv = 28.004\n")
+    sample(tmp_path, 2, "count = 12\nclipped = 0\nfirst_mv = -31.5\nlast_mv = 30.0\n")
+    samples = reset_record.read_samples(tmp_path)
+    assert (samples[0].first_mv, samples[0].last_mv) == (-33.512, 28.004)
+    text = reset_record.record(samples, "signoff sim")
+    assert "from -32.51 mV to 29.00 mV on average" in text
+    assert "1       31     -33.51    28.00     no crossing" in text
