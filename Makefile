@@ -10,7 +10,7 @@ PYTHON ?= python3
 JOBS ?= 3
 
 .PHONY: all netlists controller layouts pictures conversion convergence convergence-column convergence-overload \
-	convergence-resolution test crossings reset-mismatch noise-scurve clean
+	convergence-resolution convergence-reset test crossings reset-mismatch noise-scurve clean
 
 all: netlists controller layouts
 
@@ -80,6 +80,13 @@ convergence-overload: convergence-column
 convergence-resolution: all
 	-signoff sim signoff/column.toml resolution --corner tt --at cm_frac=0.25 -j $(JOBS)
 	$(PYTHON) -m naha_column.deck_convergence resolution --point tt_cm_frac_0.25 --parallel $(JOBS)
+
+# The reset count is a mismatch figure at slow, so its study reruns the first of two samples there.
+RESET_STUDY := $(BUILD)/reset_convergence
+
+convergence-reset: all
+	-signoff sim signoff/records/reset_count.toml reset_count --corner slow --samples 2 -j $(JOBS) --out $(RESET_STUDY)
+	$(PYTHON) -m naha_column.deck_convergence reset_count --run $(RESET_STUDY) --point slow_sample_1 --parallel $(JOBS)
 
 # TESTS AND SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -27,12 +27,22 @@ SETTINGS = {
         ("ceiling_0.02n", "", ".tran 0.1n {stop} 0 0.02n"),
         ("charge_0.1n", ".option reltol=1e-4 chgtol=1e-16 abstol=1e-14", ".tran 0.1n {stop}"),
     ],
+    # the deck's own .option line (trap, reltol 1e-4) stays in every setting
+    "reset_count": [
+        ("charge_2n", "", ".tran 20n {stop} 0 2n"),
+        ("charge_1n", "", ".tran 20n {stop} 0 1n"),
+        ("charge_0.5n", "", ".tran 20n {stop} 0 0.5n"),
+    ],
 }
 FIGURES = {
     "overload": ["inp_max_v", "inn_max_v", "input_min_v", "col_min_v", "overload_code"],
     "resolution": ["resolution_ns"],
+    "reset_count": ["count", "clipped"],
 }
-POST = {"resolution": [sys.executable, "-m", "naha_column.delay", "resolution.dat"]}
+POST = {
+    "resolution": [sys.executable, "-m", "naha_column.delay", "resolution.dat", "--vdd", "{vdd}"],
+    "reset_count": [sys.executable, "-m", "naha_column.reset_count", "reset_count.dat"],
+}
 TRAN = re.compile(r"(?im)^\.tran\s+(\S+)\s+(\S+).*$")
 ANALYSIS = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|doanalyses:|unable to open|cannot open|"
                       r"failed to load")
@@ -69,7 +79,8 @@ def checker(bench, vdd, figures, shortened=False):
         if bad:
             raise conversion.JobError(f"{job.folder}: {bad[0]}")
         if bench in POST:
-            post = subprocess.run(POST[bench] + ["--vdd", str(vdd)], cwd=job.folder, capture_output=True, text=True,
+            command = [word.format(vdd=vdd) for word in POST[bench]]
+            post = subprocess.run(command, cwd=job.folder, capture_output=True, text=True,
                                   env={**os.environ, "PYTHONPATH": str(conversion.ROOT)})
             (job.folder / "post.log").write_text(post.stdout + post.stderr)
             if post.returncode != 0:

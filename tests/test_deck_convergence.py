@@ -52,3 +52,17 @@ def test_wrong_decisions_counts_only_large_disagreements():
         near = np.abs(table["time"] - instant) < 0.1 * STEP
         table["inn"][near] = level
     assert convergence.wrong_decisions(table) == 1
+
+
+def test_reset_count_settings_keep_the_deck_options():
+    deck = DECK.replace(".tran 20n 1160u 0 2n", ".option method=trap reltol=1e-4\n.tran 20n 42u 0 2n")
+    for name, options, tran in deck_convergence.SETTINGS["reset_count"]:
+        text = deck_convergence.variant(deck, options, tran)
+        assert ".option method=trap reltol=1e-4\n" in text
+        assert text.count(".tran") == 1 and " 42u 0 " in text
+
+
+def test_post_commands_take_the_supply_only_where_asked():
+    commands = {bench: [word.format(vdd=0.95) for word in words] for bench, words in deck_convergence.POST.items()}
+    assert commands["resolution"][-2:] == ["--vdd", "0.95"]
+    assert "--vdd" not in commands["reset_count"]
