@@ -29,9 +29,9 @@ SETTINGS = {
     ],
     # the deck's own .option line (trap, reltol 1e-4) stays in every setting
     "reset_count": [
-        ("charge_2n", "", ".tran 20n {stop} 0 2n"),
-        ("charge_1n", "", ".tran 20n {stop} 0 1n"),
-        ("charge_0.5n", "", ".tran 20n {stop} 0 0.5n"),
+        ("reltol_2n", "", ".tran 20n {stop} 0 2n"),
+        ("reltol_1n", "", ".tran 20n {stop} 0 1n"),
+        ("reltol_0.5n", "", ".tran 20n {stop} 0 0.5n"),
     ],
 }
 FIGURES = {
