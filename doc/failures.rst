@@ -353,6 +353,17 @@ with the comparator, level shifter and coupling network extracted.
   3584 s and typical and slow were stopped at the bench's 60 minutes. The
   fast corner converted to 0.90 LSB (codes 40, 145 and 248 against 40.3,
   145.9 and 247.5), since CDS removes a constant offset.
+- The reset count clips at slow. In the reset-count deck (``signoff sim``
+  of the reset-count record, slow, mismatch samples 1 and 2, reltol 1e-4
+  and a 2 ns ceiling) the comparator took the ramp as below the column in
+  all 32 steps of the reset ramp, so both counts sat at 31 and ``over``
+  would be raised. In sample 1 inn - inp ran from -25.2 mV to +23.2 mV over
+  those steps, at 1.56 mV a step about a centre of -1 mV, so the window is
+  placed as intended and the comparator does not trip within it at 0.1 V
+  common mode, as the resolution and offset benches found for the drawn
+  comparator at slow (the entry above). The fix is the drawn comparator's
+  offset, which is not found yet, and the mismatch run is to be repeated
+  after it.
 
 Resolution at slow, still missed
 --------------------------------
