@@ -12,10 +12,11 @@ cheapest setting whose figure agrees with the finest one run:
 
 - column: code error within 0.2 LSB, and the same codes and reset counts;
 - overload: every voltage extreme within 0.2 mV;
-- resolution: within 0.2 ns, two points of its 0.1 ns table.
+- resolution: within 0.2 ns, two points of its 0.1 ns table;
+- reset count: the same count, and the window at the comparator within 0.1 mV.
 
-The studies are ``make convergence-column``, ``make convergence-overload``
-and ``make convergence-resolution``. Each reruns the deck of a ``signoff
+The studies are ``make convergence-column``, ``make convergence-overload``,
+``make convergence-resolution`` and ``make convergence-reset``. Each reruns the deck of a ``signoff
 sim`` run at typical with only the ``.option`` and ``.tran`` lines changed.
 
 Settings
@@ -149,3 +150,32 @@ The figure stops moving at the deck's own 0.1 ns step, which is also its
 ceiling: halving it moves the figure by 0.04 ns, while 0.2 ns is 0.4 ns off.
 Tighter charge tolerances at 0.1 ns change it by 0.02 ns and cost more, so
 the resolution deck keeps ``.tran 0.1n`` with no ceiling of its own.
+
+Reset count
+-----------
+
+The reset count is recorded under mismatch at slow, so this study reruns
+the first mismatch sample of ``signoff sim`` on the reset-count deck at slow
+(``make convergence-reset``). Every setting keeps the column deck's charge
+tolerance (trap, reltol 1e-4), since the comparator-alone study found the
+default tolerance wrong at every ceiling above 0.1 ns, and only the ceiling
+is lowered. Beside the count we read the window that a raw offset must fall
+into, inn - inp just before the evaluations of the first and last counted
+steps.
+
+===================  ===========  ==========  ==========  ========
+Setting              Reset count  First mV    Last mV     CPU (s)
+===================  ===========  ==========  ==========  ========
+reltol 1e-4, 2 ns    31           -25.152     23.166      477
+reltol 1e-4, 1 ns    31           -25.151     23.167      605
+reltol 1e-4, 0.5 ns  31           -25.151     23.155      878
+===================  ===========  ==========  ==========  ========
+
+The count and each of the 32 decisions are the same at every ceiling, and
+the window moves by at most 0.011 mV, so the reset-count deck runs at the
+2 ns ceiling. The sample makes no crossing at all: the comparator took the
+ramp as below the column in every step up to 23 mV of overdrive (design
+failures note, reset count at slow). The study therefore shows that the
+window and the decisions hold, not where a crossing lands, and it should
+be repeated on a sample that crosses once the comparator's offset at slow
+is mended. The CPU times come from a machine shared with other runs.

@@ -94,7 +94,7 @@ Outside CI, `make crossings` runs the shortest bench of each block at the
 crossings of the specification's ranges and writes the crossings record,
 `make noise-scurve` the comparator's noise S-curve, `make reset-mismatch`
 the reset count under mismatch (not run yet), and `make convergence-column`,
-`-overload` and `-resolution` the time-step studies.
+`-overload`, `-resolution` and `-reset` the time-step studies.
 
 `.ci/run` installs the apt and Python packages that it needs and calls
 `make test`. In a fresh clone with an empty HOME on 8 cores the run of commit 19fab8a took
