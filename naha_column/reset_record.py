@@ -105,7 +105,8 @@ def record(samples, command):
         lines += ["The window is inn - inp before the evaluations of the first and last counted steps, read",
                   "while the comparator is idle. A column whose raw offset lies inside it gives a count.",
                   f"Over {len(windows)} samples it runs from {windows[:, 0].mean():.2f} mV to {windows[:, 1].mean():.2f} mV "
-                  f"on average, from {windows[:, 0].min():.2f} to {windows[:, 0].max():.2f} mV at its start",
+                  f"on average,",
+                  f"from {windows[:, 0].min():.2f} to {windows[:, 0].max():.2f} mV at its start "
                   f"and from {windows[:, 1].min():.2f} to {windows[:, 1].max():.2f} mV at its end.", ""]
 
     rule = "======  =====  ========  ========  ======================================="
