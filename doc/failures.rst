@@ -353,17 +353,18 @@ with the comparator, level shifter and coupling network extracted.
   3584 s and typical and slow were stopped at the bench's 60 minutes. The
   fast corner converted to 0.90 LSB (codes 40, 145 and 248 against 40.3,
   145.9 and 247.5), since CDS removes a constant offset.
-- The reset count clips at slow. In the reset-count deck (``signoff sim``
-  of the reset-count record, slow, mismatch samples 1 and 2, reltol 1e-4
-  and a 2 ns ceiling) the comparator took the ramp as below the column in
-  all 32 steps of the reset ramp, so both counts sat at 31 and ``over``
-  would be raised. In sample 1 inn - inp ran from -25.2 mV to +23.2 mV over
-  those steps, at 1.56 mV a step about a centre of -1 mV, so the window is
-  placed as intended and the comparator does not trip within it at 0.1 V
-  common mode, as the resolution and offset benches found for the drawn
-  comparator at slow (the entry above). The fix is the drawn comparator's
-  offset, which is not found yet, and the mismatch run is to be repeated
-  after it.
+- The reset count clips at slow. Of the first 12 of the 50 samples of
+  ``make reset-mismatch`` (slow, reltol 1e-4, 2 ns ceiling), 7 made no
+  crossing in the 32 steps of the reset ramp, 3 crossed already at count 0
+  and 2 gave counts (13 and 18), so 10 would raise ``over``. Over those
+  samples inn - inp ran from -26.8 mV to +24.8 mV on average (-28.5 mV to
+  +26.6 mV at the extremes), about 1.6 mV a step centred near -1 mV, so the
+  window is placed as intended, and it is the comparator's raw offset at
+  0.1 V common mode that lies outside it, on both sides. This is the
+  extracted comparator's wrong-way step at slow and low common mode (the
+  entry above on ``ck_late`` lifting x and y), which the offset bench also
+  found at 0.2 V. The fix is that entry's, and the mismatch run is to be
+  repeated after it.
 
 Resolution at slow, still missed
 --------------------------------
