@@ -20,11 +20,12 @@ vstart start_source 0 pwl(0 0 {tstart} 0 {tstart+10n} 1 {tstart+400n} 1 {tstart+
 + code0 code1 code2 code3 code4 code5 code6 code7 vdd vdd18 vdd33 i(vvdd) i(vvdd18) i(vvdd33)
 * The charge tolerance is tightened rather than the ceiling. With the default reltol a
 * 2 ns ceiling took decisions the wrong way at large overdrive near 0.3 V, where the late
-* clock's edge leaves a few mV of the wrong sign on x and y.
+* clock's edge leaves a few mV of the wrong sign on x and y. At reltol 1e-4 the output
+* step of 20 ns as ceiling gives the codes and reset counts of a 2 ns ceiling.
 
 * SOLVER
 .option method=trap reltol=1e-4
-.tran 20n 162u 0 2n
+.tran 20n 162u
 
 .control
 run

@@ -71,6 +71,27 @@ Levels 1 and 3 at 2 ns (``signoff sim column``, tt, and the study's rerun of
 level 3 on the same corner files) drift by 7 uV and 6 uV and make 1 and 2
 wrong decisions.
 
+With reltol 1e-4 the ceiling was studied again on level 2 at typical, the
+column deck of ``signoff sim column`` with only its ``.tran`` line changed,
+once on the drawn blocks of the CI run and once on the comparator whose x
+and y are balanced (design failures note, extracted comparator). CPU is for
+one conversion on a machine loaded with about twelve other ngspice runs, so
+it reads about twice the CPU of an unloaded run.
+
+=======================  ============  ===========  ========
+Drawing, ceiling         Code (ideal)  Reset count  CPU (s)
+=======================  ============  ===========  ========
+CI drawing, 2 ns         136 (145.3)   17           1881
+CI drawing, 20 ns        136 (145.5)   17           1451
+balanced, 2 ns           145 (145.4)   17           1958
+balanced, 20 ns          145 (145.5)   17           1662
+=======================  ============  ===========  ========
+
+At this tolerance the output step of 20 ns as ceiling gives the same codes
+and reset counts as 2 ns for about four fifths of the CPU, so the column deck
+now runs at trap, reltol 1e-4 and the default ceiling. The CI drawing's
+9 LSB error is the offset of its unbalanced x and y, not a solver effect.
+
 Comparator alone
 ----------------
 
