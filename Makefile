@@ -10,7 +10,7 @@ PYTHON ?= python3
 JOBS ?= 3
 
 .PHONY: all netlists controller layouts pictures conversion convergence convergence-column convergence-overload \
-	convergence-resolution convergence-reset test crossings reset-mismatch noise-scurve clean
+	convergence-resolution convergence-reset test crossings reset-mismatch noise-scurve overload-idle clean
 
 all: netlists controller layouts
 
@@ -120,6 +120,16 @@ reset-mismatch: all
 	-$(RESET_SIM) -j $(JOBS) --out $(RESET_RUNS)
 	$(PYTHON) -m naha_column.reset_record $(RESET_RUNS)/spec/reset_count doc/reset_count_mismatch.rst \
 		--command "$(RESET_SIM)"
+
+# The CI deck stops 20 us after the overexposed row. This run raises its stop time to
+# take in a 1 ms idle at the fast corner, where leakage charges the floating inputs most.
+IDLE_RUNS := $(BUILD)/overload_idle
+IDLE_SIM := signoff sim signoff/records/overload_idle.toml overload_idle --corner fast --at stop_time=1160u
+
+overload-idle: all
+	-$(IDLE_SIM) -j $(JOBS) --out $(IDLE_RUNS)
+	$(PYTHON) -m naha_column.idle_record $(IDLE_RUNS)/spec/overload_idle doc/overload_idle.rst \
+		--command "$(IDLE_SIM)"
 
 NOISE_RUNS := $(BUILD)/noise_scurve
 NOISE_SIM := signoff sim signoff/records/noise_scurve.toml scurve --corner tt
