@@ -11,13 +11,15 @@ from pathlib import Path
 from naha_column import conversion
 
 # name, .option line, .tran line with {stop} for the deck's own stop time
+# The overload deck sets reltol 1e-4 itself, so its default settings put ngspice's value back.
 SETTINGS = {
     "overload": [
-        ("default_20n", "", ".tran 20n {stop}"),
+        ("default_20n", ".option reltol=1e-3", ".tran 20n {stop}"),
         ("charge_20n", ".option reltol=1e-4 chgtol=1e-16 abstol=1e-14", ".tran 20n {stop}"),
         ("truncation_20n", ".option reltol=1e-4 chgtol=1e-16 abstol=1e-14 trtol=1", ".tran 20n {stop}"),
-        ("default_2n", "", ".tran 20n {stop} 0 2n"),
-        ("default_1n", "", ".tran 20n {stop} 0 1n"),
+        ("default_2n", ".option reltol=1e-3", ".tran 20n {stop} 0 2n"),
+        ("default_1n", ".option reltol=1e-3", ".tran 20n {stop} 0 1n"),
+        ("reltol_2n", ".option reltol=1e-4", ".tran 20n {stop} 0 2n"),
     ],
     "resolution": [
         ("ceiling_0.5n", "", ".tran 0.1n {stop} 0 0.5n"),
