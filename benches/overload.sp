@@ -1,4 +1,4 @@
-naha-column: one overexposed pixel, then a long idle
+naha-column: one overexposed pixel through its row and back to idle
 .option num_threads=1
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/column_harness.spice
@@ -8,12 +8,18 @@ naha-column: one overexposed pixel, then a long idle
 iflash pd vss pwl(0 0 4u 0 4.01u 12n 9u 12n 9.01u 0)
 vstart start_source 0 pwl(0 0 10.1u 0 10.11u 1 10.5u 1 10.51u 0)
 
-.save xcol.inp xcol.inn col valid code0 code1 code2 code3 code4 code5 code6 code7 over
+* STOP TIME
+* The row ends near 158.4 us and the run stops 20 us into the idle. The 1 ms idle takes
+* hours, so make overload-idle raises stop_time for a recorded run outside CI.
+.param stop_time=178u
+
+.save xcol.inp xcol.inn col row_sel clamp_in cmp_en_in valid code0 code1 code2 code3 code4 code5 code6 code7 over
+
 * SOLVER
 * The 2 ns ceiling is the cheapest setting on which the input extremes stop moving. At the
-* default 20 ns the column-side peak reads 2.7 mV low. The whole run takes hours at 2 ns.
-.option method=trap
-.tran 20n 1160u 0 2n
+* default 20 ns the column-side peak reads 2.7 mV low.
+.option method=trap reltol=1e-4
+.tran 20n {stop_time} 0 2n
 
 .control
 run
@@ -30,6 +36,11 @@ if inn_min < inp_min
 end
 echo "input_min_v = $&input_min"
 echo "col_min_v = $&col_min"
+
+* end of the row, where the controller returns to idle
+meas tran row_end when v(row_sel)=1 fall=1
+let row_end_us = row_end*1e6
+echo "row_end_us = $&row_end_us"
 
 * code of the overexposed row, read while valid is high
 meas tran tvalid when v(valid)=0.5 rise=1
