@@ -10,7 +10,8 @@ PYTHON ?= python3
 JOBS ?= 3
 
 .PHONY: all netlists controller layouts pictures conversion convergence convergence-column convergence-overload \
-	convergence-resolution convergence-reset test crossings reset-mismatch noise-scurve overload-idle clean
+	convergence-overload-ci convergence-resolution convergence-reset test crossings reset-mismatch noise-scurve \
+	overload-idle clean
 
 all: netlists controller layouts
 
@@ -65,17 +66,22 @@ conversion: all
 # TIME-STEP CONVERGENCE
 # Each study reruns its bench's signoff deck at typical under every solver setting. The signoff
 # run only leaves the corner's header, netlist and deck, so its own rows may miss.
-convergence: convergence-column convergence-overload convergence-resolution
+convergence: convergence-column convergence-overload convergence-overload-ci convergence-resolution
 
 convergence-column: all
 	-NAHA_COLUMN_JOBS=$(JOBS) signoff sim signoff/column.toml column --corner tt -j $(JOBS)
 	NAHA_COLUMN_JOBS=$(JOBS) $(PYTHON) -m naha_column.convergence
 
-# The overload study runs the deck's first 50 us, through the overexposed pixel's reset, on the
-# column run's corner files, since the whole deck takes hours at a fine ceiling.
+# The overload ceiling study runs the deck's first 50 us, through the overexposed pixel's reset,
+# on the column run's corner files.
 convergence-overload: convergence-column
 	$(PYTHON) -m naha_column.deck_convergence overload --column-run --stop 50u --parallel $(JOBS) \
 		--figures inp_max_v inn_max_v input_min_v col_min_v
+
+# The CI deck's whole run at typical, at ngspice's default reltol and at the deck's own 1e-4
+convergence-overload-ci: all
+	-signoff sim signoff/column.toml overload --corner tt -j $(JOBS)
+	$(PYTHON) -m naha_column.deck_convergence overload --only default_2n reltol_2n --parallel $(JOBS)
 
 convergence-resolution: all
 	-signoff sim signoff/column.toml resolution --corner tt --at cm_frac=0.25 -j $(JOBS)

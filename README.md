@@ -93,8 +93,9 @@ the CI run below, so `make conversion` takes about 45 minutes with JOBS=3.
 Outside CI, `make crossings` runs the shortest bench of each block at the
 crossings of the specification's ranges and writes the crossings record,
 `make noise-scurve` the comparator's noise S-curve, `make reset-mismatch`
-the reset count under mismatch (not run yet), and `make convergence-column`,
-`-overload`, `-resolution` and `-reset` the time-step studies.
+the reset count under mismatch (not run yet), `make overload-idle` the
+overload deck run on through a 1 ms idle at fast, and `make convergence-column`,
+`-overload`, `-overload-ci`, `-resolution` and `-reset` the time-step studies.
 
 `.ci/run` installs the apt and Python packages that it needs and calls
 `make test`. In a fresh clone with an empty HOME on 8 cores the run of commit 19fab8a took
