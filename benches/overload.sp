@@ -9,7 +9,7 @@ iflash pd vss pwl(0 0 4u 0 4.01u 12n 9u 12n 9.01u 0)
 vstart start_source 0 pwl(0 0 10.1u 0 10.11u 1 10.5u 1 10.51u 0)
 
 * STOP TIME
-* The row ends near 158.4 us and the run stops 20 us into the idle. The 1 ms idle takes
+* row_sel falls at about 159.2 us and the run stops 19 us into the idle. The 1 ms idle takes
 * hours, so make overload-idle raises stop_time for a recorded run outside CI.
 .param stop_time=178u
 
