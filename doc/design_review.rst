@@ -143,7 +143,8 @@ severity, what the design does about it, and the test or run that covers it.
        ramp_rst 1, cmp_en 0, and returns to idle with the clamp closing in
        the same edge as row_sel falls.
      - Controller testbench idle levels. The overload bench watches both
-       inputs through a conversion and a 1 ms idle.
+       inputs through a conversion and its first 20 us of idle in CI, and
+       the overload idle record through a 1 ms idle at fast.
 
 Comparator changes
 ------------------
@@ -366,8 +367,7 @@ covers the case now.
    * - F2
      - vrst raised to 0.5 V moved the operating point and failed overload.
      - vrst back at 0.1 V in the column harness. The overload rows are
-       listed: the deck needs about 2.5 hours of CPU at its converged
-       ceiling.
+       measured in CI on a deck that stops 20 us after the overexposed row.
    * - F3
      - No decision at slow in the middle of the range or at vdd.
      - vdd mended (readers on a vdd n-well). The middle stays open with

@@ -282,9 +282,11 @@ repeated on the present design.
   and leaves less margin at large overdrive near 0.3 V.
 - The overload deck's 20 ns step read the column-side peak 2.7 mV low
   against a 1 ns run (first 50 us, typical). It now runs at the 2 ns
-  ceiling, where the extremes agree within 0.1 mV, but the whole 1160 us
-  deck then needs about 2.5 hours of CPU, so its rows are not measured. Not
-  mended yet, and listed.
+  ceiling, where the extremes agree within 0.1 mV, but a run to 1160 us
+  then needed about 2.5 hours of CPU, and CI stopped it before its rows
+  were measured. The deck in CI now stops 20 us after the overexposed row
+  (about 45 minutes of CPU a corner at reltol 1e-4), and the 1 ms idle is
+  a recorded run at fast (overload idle record).
 
 Extracted comparator
 --------------------
