@@ -127,9 +127,9 @@ Overload
 
 The study runs the overload deck on the corner files of ``signoff sim
 column``, tt, up to 50 us, which takes in the overexposed pixel's reset, the
-reset ramp and the start of the signal ramp. The whole deck (1160 us) at a
-fine ceiling was out of reach in the time, so its code and the extremes
-after 50 us are not part of the study.
+reset ramp and the start of the signal ramp. A run to 1160 us at a fine
+ceiling was out of reach in the time, so the code and the extremes after
+50 us are not part of this table.
 
 ==============  ==========  ==========  ==========  ==========  ========
 Setting         inp max V   inn max V   Lowest mV   col min V   CPU (s)
@@ -146,9 +146,42 @@ input by 0.23 mV. The truncation setting gives the charge setting's figures
 to the last digit. From the charge setting on, every figure lies within
 0.2 mV of the 1 ns run (2 ns: 0.08 mV, 0.03 mV, 0.007 mV and 0.05 mV), and
 the 2 ns ceiling is the cheapest of those settings, so the overload deck
-runs at trap with a 2 ns ceiling. At that ceiling the whole deck needs about
-2.5 hours of CPU (about 7 s a microsecond here, and 9 s in the column
+runs at trap with a 2 ns ceiling. At that ceiling a run to 1160 us needs
+about 2.5 hours of CPU (about 7 s a microsecond here, and 9 s in the column
 deck), more than a CI run allows.
+
+The deck in CI therefore stops at 178 us, about 19 us after row_sel falls
+(159.2 us, printed by the deck as row_end_us), so it takes in the whole
+overexposed row and the controller's return to idle. The 1 ms idle is the
+overload idle record, made by ``make overload-idle`` outside CI. The
+deck keeps the 2 ns ceiling and runs at reltol 1e-4 as the column deck
+does, because its code rests on the comparator's decisions: the signal
+ramp must pass without a decision that reads as a crossing. We ran the
+whole CI deck at tt with the drawn blocks extracted, at reltol 1e-4 in
+``signoff sim overload`` and at ngspice's default reltol in the study's
+rerun of the same run deck (``make convergence-overload-ci``). Its peaks
+differ from the 50 us table's, which was run on the schematic.
+
+==================  ==========  ==========  ==========  ==========  ====  ========
+Setting, 2 ns       inp max V   inn max V   Lowest mV   col min V   Code  CPU (s)
+==================  ==========  ==========  ==========  ==========  ====  ========
+default reltol      1.27515     0.619888    -34.434     0.710924    255   1797
+reltol 1e-4         1.27534     0.619937    -34.488     0.710900    255   2680
+==================  ==========  ==========  ==========  ==========  ====  ========
+
+The figures move by 0.19 mV (inp peak), 0.05 mV, 0.05 mV and 0.02 mV, and
+the code stays 255, so at tt the default tolerance agrees within the
+study's 0.2 mV for two thirds of the CPU. The deck keeps reltol 1e-4 all
+the same. The inp peak sits at the edge of the bound, the default
+tolerance decided wrongly at a 2 ns ceiling in the comparator study above,
+and the default was not run at slow and fast, where the code would have to
+be shown again.
+
+The CPU times were taken on a machine shared with other runs, so an
+unloaded run takes less. The CI run at slow took about 2650 s and at fast
+about 2330 s. The bench's time-out in CI is 100 minutes, twice the
+slowest of these with a margin, because CI runs take about twice the CPU
+of an unloaded run.
 
 Resolution
 ----------

@@ -381,8 +381,10 @@ Limits for the other blocks
   floor in the same run (0.73 V) is 1.44 V. With a coupling gain of 0.97 and
   the clamp at 0.3 V, the coupled input then reaches about 1.70 V, and
   with vrst now at 0.1 V about 1.50 V, within the 1.8 V rating. The overload
-  rows judge this at the three sign-off corners only, and are listed as not
-  measured for the overload deck's run time.
+  rows judge this at the three sign-off corners only. The overload deck
+  gives 1.275 V at tt, 1.109 V at slow and 1.458 V at fast (``signoff sim
+  overload``, drawn blocks extracted, 2 ns, reltol 1e-4). The peak comes
+  just before row_sel falls at tt and slow, and at 44 us at fast.
 - The ramp-side comparator input reached 0.95 V at the end of the signal
   ramp at the fast corner with the clamp at 0.3 V, because the step there is
   2.35 mV. With vrst at 0.1 V it reaches about 0.75 V.
