@@ -70,10 +70,11 @@ done detector          4 nand2_1 on    vnb       vdd       as B1 and B2
 stop latch             2 nand2_1       vss       vpb
 clock gate             4 nand2_1,      vss       vpb       ck drives 44 gate inputs
                        1 nand2_4
-late clock             3 nand2_1,      vss       vpb       C0 of 4 um by 4 um
-                       1 nand2_4
+late clock             4 nand2_1       vss       vpb       C0 of 4 um by 4 um; L4 small
+                                                           so that ck_late rises slowly
 dummy units            2 nand2_1       vss       vpb       ends of the unit rows in the
-                       4 nand2_1       vnb       vpb       layout, inputs on vdd, outputs
+                       4 nand2_1       vnb       vpb       layout, inputs on vdd (one
+                                                           input dummy on vss), outputs
                                                            open
 =====================  ==============  ========  ========  ================================
 
@@ -181,6 +182,12 @@ the wrong way round: the wiring from ``ck_late`` to x and y (9.9 fF each)
 lifts both above vdd on the late clock's edge, and the input PMOS then
 conduct backwards, the first cut's mechanism above. Removing only those two
 capacitors from the extracted netlist gives 147.9 ns at 0.25 vdd.
+
+The late clock's driver L4 was then made a nand2_1 in place of a nand2_4.
+Its slower edge lets the feedback gates' NMOS take up that charge as they
+turn on, and the same bench gave 139.1 ns at slow and 0.25 vdd, 25.6 and
+60.6 ns at typical and 9.5 and 12.3 ns at fast for 0.25 and 0.5 vdd
+(``--at cm_frac=0.25,0.5``). 0.5 vdd at slow still misses.
 
 The cm = vdd column at slow was mended at its cause. With the readers of x
 and y on ``vpb``, the winning node stopped at 0.38 V (six input stacks fully

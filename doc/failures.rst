@@ -347,8 +347,16 @@ with the comparator, level shifter and coupling network extracted.
   y was tried as two ideal 9.9 fF capacitors in a copy of the extracted
   netlist, and at slow and 0.25 vdd it still decided the wrong way round,
   since ``lateb`` falls a gate delay before ``ck_late`` rises and the two
-  kicks do not meet. Resolution at slow, 0.25 and 0.5 vdd, and
-  offset_change stay listed.
+  kicks do not meet. A copy in which the late clock's driver L4 kept one of
+  the nand2_4's four fingers decided right (136.7 ns), because the slower
+  edge lets the feedback gates' NMOS, which turn on during it, take up the
+  charge that the wiring brings. L4 is now a nand2_1. On the drawn and
+  extracted comparator that gives 139.1 ns at slow and 0.25 vdd, and
+  25.6, 60.6, 9.5 and 12.3 ns at 0.25 and 0.5 vdd at typical and fast
+  (``signoff sim resolution --corner tt,slow,fast --at cm_frac=0.25,0.5``);
+  two offset samples at slow trip at -26.7 and -11.5 mV at 0.2 V where they
+  had found +126 mV or nothing. 0.5 vdd at slow still misses, for the time
+  constant of the entry on resolution at slow.
 - The column bench needs about 2430 s of CPU a conversion with the drawn
   blocks extracted and reltol 1e-4. In the CI run, with its nine
   conversions and the resolution runs sharing eight cores, fast finished in

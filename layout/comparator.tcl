@@ -73,7 +73,7 @@ if {$reader_nwell eq "vpb"} {
 set row_halves(3) {
     {xg4 xg3 xg2 xg1 xs2 xs1 xd5 xd4 xi5 xb3}
     {xg5 xl1 xl2 xl3 xl4 xi6 xb4}}
-set wide {xg5 xl4}
+set wide {xg5}
 
 # every half is filled out to the widest, plus one slot for the riser of ck in
 # row 0 and for the climb of same in rows 1 and 2

@@ -101,7 +101,11 @@ def nand_cells(input_units, feedback_units, reader_nwell):
     cells.append(("late clock", "L1", 1, "ck", "ck", "delayb", "vss", "vpb"))
     cells.append(("late clock", "L2", 1, "delayb", "delayb", "delayed", "vss", "vpb"))
     cells.append(("late clock", "L3", 1, "ck", "delayed", "lateb", "vss", "vpb"))
-    cells.append(("late clock", "L4", 4, "lateb", "lateb", "ck_late", "vss", "vpb"))
+    # L4 is the smallest NAND2, so that the late clock rises slowly enough for the feedback
+    # gates' NMOS to take up its kick through the wiring onto x and y. With nand2_4 the kick
+    # lifted x and y above vdd at slow, where the input PMOS conducting backwards turned
+    # decisions at low common mode the wrong way round.
+    cells.append(("late clock", "L4", 1, "lateb", "lateb", "ck_late", "vss", "vpb"))
     return cells
 
 

@@ -314,7 +314,7 @@ C {sky130_stdcells/nand2_1.sym} 2700 -100 0 0 {name=xl3 VGND=vss VNB=vss VPB=vpb
 C {lab_pin.sym} 2640 -120 0 0 {name=l214 lab=ck}
 C {lab_pin.sym} 2640 -80 0 0 {name=l215 lab=delayed}
 C {lab_pin.sym} 2760 -100 0 1 {name=l216 lab=lateb}
-C {sky130_stdcells/nand2_4.sym} 2700 -20 0 0 {name=xl4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_1.sym} 2700 -20 0 0 {name=xl4 VGND=vss VNB=vss VPB=vpb VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2640 -40 0 0 {name=l217 lab=lateb}
 C {lab_pin.sym} 2640 0 0 0 {name=l218 lab=lateb}
 C {lab_pin.sym} 2760 -20 0 1 {name=l219 lab=ck_late}
@@ -332,7 +332,7 @@ C {lab_pin.sym} 3220 -130 0 0 {name=l225 lab=vss}
 C {capa.sym} 3220 -60 0 0 {name=C3 m=1 value=10.4f}
 C {lab_pin.sym} 3220 -90 0 0 {name=l226 lab=ck}
 C {lab_pin.sym} 3220 -30 0 0 {name=l227 lab=vss}
-C {capa.sym} 3220 40 0 0 {name=C4 m=1 value=10.4f}
+C {capa.sym} 3220 40 0 0 {name=C4 m=1 value=8.6f}
 C {lab_pin.sym} 3220 10 0 0 {name=l228 lab=ck_late}
 C {lab_pin.sym} 3220 70 0 0 {name=l229 lab=vss}
 C {capa.sym} 3220 140 0 0 {name=C5 m=1 value=2.1f}
