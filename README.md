@@ -33,43 +33,47 @@ clipped to 0 to 255. The LSB is 2 mV at the column line and full scale is
 ## Results
 
 The figures come from CI's `signoff run signoff/column.toml` (the `.ci/run`
-of commit 19fab8a) with the comparator, level shifter and coupling network
+of commit 55dc3c0) with the comparator, level shifter and coupling network
 extracted and the pixel, bias block and ramp generator as schematics, which
 signoff labels "schematic" because the bias block is not drawn. The model is
 not built. Every row that is not met stands in signoff/pending.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_typical, three conversions | 1 | not measured (column bench stopped at 60 minutes) | tt | open |
-| function, every corner | 1 | 1 at fast; tt and slow stopped at 60 minutes | fast | open |
-| code_error_typical | at most 1.5 LSB | not measured | tt | open |
-| code_error, every corner | at most 3 LSB | 0.90 LSB (codes 40, 145, 248) | fast | met at fast, open elsewhere |
-| resolution, 0 V to vdd | at most 160 ns | 17.6, miss, miss, 23.6, 16.7 ns | tt, 0 to vdd | missed |
-| resolution, 0 V to vdd | at most 160 ns | 66.5, miss, miss, 99.9, 60.1 ns | slow | missed |
-| resolution, 0 V to vdd | at most 160 ns | 8.2, 9.0, 16.3, 9.4, 7.7 ns | fast | met |
-| resolution_0v9 (stretch) | at most 160 ns | 124.4, miss, miss, 197.2, 113.5 ns | slow, 0.9 V | printed |
-| resolution_low_cm (own), 0.30 to 0.40 vdd | at most 160 ns | miss at tt and slow; 9.7, 11.1 ns, miss at fast | | missed |
-| offset_change, 50 samples | sigma at most 12 mV | not measured: 32 samples never trip at 0.2 V | slow | missed |
-| power | at most 20 uW | not measured | tt | open |
+| function_typical, three conversions | 1 | 1 (codes 38, 145, 248) | tt | met |
+| function, every corner | 1 | 1 at tt and fast; 0 at slow (level 3 reads 255) | slow | missed |
+| code_error_typical | at most 1.5 LSB | 1.32 LSB (ideal 38.1, 145.5, 249.3) | tt | met |
+| code_error, every corner | at most 3 LSB | 1.32, 8.38, 0.54 LSB (slow codes 37, 151, 255 against 37.2, 143.4, 246.6) | tt, slow, fast | missed at slow |
+| resolution, 0 V to vdd | at most 160 ns | 19.5, 25.6, 60.6, 24.5, 16.4 ns | tt, 0 to vdd | met |
+| resolution, 0 V to vdd | at most 160 ns | 73.6, 139.1, miss, 104.4, 60.1 ns | slow | missed at 0.5 vdd |
+| resolution, 0 V to vdd | at most 160 ns | 9.0, 9.5, 12.3, 9.7, 7.6 ns | fast | met |
+| resolution_0v9 (stretch) | at most 160 ns | 137.9, miss, miss, miss, 113.4 ns | slow, 0.9 V | printed |
+| resolution_low_cm (own), 0.30 to 0.40 vdd | at most 160 ns | 32.4, 43.3, 58.8 ns at tt; 9.9, 10.6, 11.5 ns at fast; miss at slow | | missed at slow |
+| offset_change, 50 samples | sigma at most 12 mV | not computed: 16 samples never change their decision at 0.2 V; the 33 others give a change of -63 mV mean, 48 mV sigma | slow | missed |
+| power | at most 20 uW | 6.59 uW | tt | met |
 | noise, .noise estimate with the S-curve's window | at most 2.4 mV rms | 1.90 mV rms | tt | met |
+| overload, overload_ramp_side (own), one overexposed pixel, row and 19 us of idle | at most 1.8 V | 1.458 V, 0.702 V worst | fast | met |
+| overload_low (own) | at least -0.3 V | -0.050 V worst | fast | met |
+| overload_code (own) | 255 | 255 at every corner | | met |
 | ramp_bow (own) | at most 0.25 LSB | 0.017 LSB worst | fast | met |
-| ramp_lsb (stretch) | reported | 2.00, 1.73, 2.35 mV | tt, slow, fast | |
 | floor_share (own) | at most 1 % | 0.38 % worst | fast | met |
 | wells_nwell_bias, wells_pwell_bias (own) | at most 0.5 V | 0.48 V, 0.36 V worst | slow | met |
-| wells_margin (own), vpb - vnb | at least -0.1 V | 0.109 V worst | slow | met |
+| wells_margin (own), vpb - vnb | at least -0.1 V | 0.108 V worst | slow | met |
 | wells_current (own) | at most 5 uA | 0.26 uA worst | fast | met |
 | wells_margin_0v9, wells_current_0v9 (own) | -0.1 V, 5 uA | 0.076 V, 0.21 uA worst | 0.9 V | met |
-| overload rows (own) | 1.8 V, -0.3 V, 255 | not measured (deck needs about 2.5 h of CPU) | | open |
-| comparator_resolution (comparator configuration) | at most 160 ns | 23.6, 99.9, 9.4 ns at 0.75 vdd | tt, slow, fast | met, held open by the undrawn bias block |
+| comparator_resolution (comparator configuration) | at most 160 ns | 24.5, 104.4, 9.6 ns at 0.75 vdd | tt, slow, fast | met, held open by the undrawn bias block |
 | level shifter and coupling configurations | DRC, LVS, own rows | clean | | SIGNOFF PASS |
 | inl, model_agreement, controller_bench, controller_reset, flow | | not built | | open |
 
-"miss" is no correct decision within the 200 ns half period. The column
-conversions were corrected by the solver setting (reltol 1e-4): on the
-schematic with the default tolerance they had made wrong decisions at large
-overdrive near 0.3 V (design failures note). The drawn comparator has a
-systematic offset of more than 2 mV, whose cause is not found yet, and that
-sets the resolution misses at typical and the offset row.
+"miss" is no correct decision within the 200 ns half period. At typical
+and low common mode the comparator decides while x and y fall together
+after the late clock rises, so the drawing balances the capacitance of x
+and y to 0.01 fF, and the late clock's driver is a small gate so that its
+edge does not lift x and y above vdd through the wiring (design failures
+note, extracted comparator). At slow the middle of the range still makes
+no decision within the half period, which sets the slow conversion error,
+and at slow and 0.2 V many mismatch samples decide the same way whatever
+the input, which leaves the offset row unmeasured.
 
 ## Use
 
@@ -87,25 +91,27 @@ reset counts. It exits 0 whenever the conversions ran to their end, also
 when a code misses its row, and non-zero only when a conversion did not run.
 The column bench runs its three conversions as separate ngspice jobs, JOBS
 at a time (default 3). With the drawn blocks extracted and the solver at
-reltol 1e-4, one conversion took about 2430 s of CPU at the fast corner in
-the CI run below, so `make conversion` takes about 45 minutes with JOBS=3.
+reltol 1e-4, one conversion took about 2100 to 2260 s of CPU in the CI run
+below, where the machine was shared with the other benches; unloaded it
+takes about half of that, so `make conversion` takes roughly 20 to 40
+minutes with JOBS=3.
 
 Outside CI, `make crossings` runs the shortest bench of each block at the
 crossings of the specification's ranges and writes the crossings record,
 `make noise-scurve` the comparator's noise S-curve, `make reset-mismatch`
-the reset count under mismatch (not run yet), `make overload-idle` the
+the reset count under mismatch (run on 12 of its 50 samples so far), `make overload-idle` the
 overload deck run on through a 1 ms idle at fast, and `make convergence-column`,
 `-overload`, `-overload-ci`, `-resolution` and `-reset` the time-step studies.
 
 `.ci/run` installs the apt and Python packages that it needs and calls
-`make test`. In a fresh clone with an empty HOME on 8 cores the run of commit 19fab8a took
-about 95 minutes (00:02 to 01:37) and ended with `SIGNOFF FAIL` for the column
-configuration, because two rows (function_typical and power) were not on the
-pending list when the column bench stopped at its 60 minutes at tt; the list
-was then completed with them. The comparator configuration ended `SIGNOFF OPEN`,
-the level shifter and coupling network `SIGNOFF PASS`. During that run the
-column conversions were given a higher scheduling priority than the other
-benches so that they could finish, and the fast corner's did (3584 s).
+`make test`. In a fresh clone beside a copy of the shared folder, with an
+empty HOME on 8 cores, the run of commit 55dc3c0 took 7174 s (about two
+hours, against an aim of 30 minutes) and exited 0: the column and comparator
+configurations ended `SIGNOFF OPEN`, with everything that failed on the
+pending list, and the level shifter and coupling network `SIGNOFF PASS`.
+Most of the time goes to the nine column conversions (about 64 minutes of
+wall time side by side), the 50 offset samples and the three overload runs.
+After that run only signoff/pending's reasons and this file changed.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and
 d_cosim, xschem, Magic, Netgen, KLayout's Python module, Verilator, Icarus
