@@ -357,12 +357,14 @@ with the comparator, level shifter and coupling network extracted.
   two offset samples at slow trip at -26.7 and -11.5 mV at 0.2 V where they
   had found +126 mV or nothing. 0.5 vdd at slow still misses, for the time
   constant of the entry on resolution at slow.
-- The column bench needs about 2430 s of CPU a conversion with the drawn
-  blocks extracted and reltol 1e-4. In the CI run, with its nine
-  conversions and the resolution runs sharing eight cores, fast finished in
-  3584 s and typical and slow were stopped at the bench's 60 minutes. The
-  fast corner converted to 0.90 LSB (codes 40, 145 and 248 against 40.3,
-  145.9 and 247.5), since CDS removes a constant offset.
+- The column bench needed about 2430 s of CPU a conversion with the drawn
+  blocks extracted and reltol 1e-4, and in the CI run of commit 19fab8a,
+  with its nine conversions and the resolution runs sharing eight cores,
+  typical and slow were stopped at the bench's 60 minutes (fast finished in
+  3584 s). The deck now takes the 20 ns output step as ceiling (convergence
+  note, column) and the bench stops at 100 minutes. In the CI run of commit
+  55dc3c0 the conversions took 1929 to 2260 s of CPU and each corner about
+  58 to 64 minutes of wall time, and all three corners finished.
 - The reset count clips at slow. Of the first 12 of the 50 samples of
   ``make reset-mismatch`` (slow, reltol 1e-4, 2 ns ceiling), 7 made no
   crossing in the 32 steps of the reset ramp, 3 crossed already at count 0

@@ -104,8 +104,9 @@ overload deck run on through a 1 ms idle at fast, and `make convergence-column`,
 `-overload`, `-overload-ci`, `-resolution` and `-reset` the time-step studies.
 
 `.ci/run` installs the apt and Python packages that it needs and calls
-`make test`. In a fresh clone beside a copy of the shared folder, with an
-empty HOME on 8 cores, the run of commit 55dc3c0 took 7174 s (about two
+`make test`. In a fresh clone beside a copy of the shared folder, started
+with `env -i` (PATH, PDK_ROOT, an empty HOME) on 8 cores and without
+`CI=true`, the run of commit 55dc3c0 took 7174 s (about two
 hours, against an aim of 30 minutes) and exited 0: the column and comparator
 configurations ended `SIGNOFF OPEN`, with everything that failed on the
 pending list, and the level shifter and coupling network `SIGNOFF PASS`.
