@@ -162,3 +162,10 @@ $(CONTROLLER): $(CONTROLLER_RTL)
 
 clean:
 	rm -rf $(BUILD)
+
+# CONTROLLER BENCH
+# The signoff bench run by itself: Verilator against the model, then the Icarus reset test.
+.PHONY: controller-bench
+
+controller-bench:
+	$(PYTHON) -m naha_column.controller_bench --out $(BUILD)/controller_bench

@@ -252,3 +252,135 @@ edge.
 
 Not run yet: the kit's OpenROAD flow and its timing, a gate-level simulation,
 and the column bench with the transistor blocks.
+
+Sign-off bench
+--------------
+
+The ``controller`` bench of the column configuration checks the RTL against
+the Python model under Verilator and runs the reset test under Icarus. It is
+a command bench with no corners (``python3 -m naha_column.controller_bench``,
+or ``make controller-bench`` outside signoff) and prints these figures:
+
+===================  ======================  ===============================================
+Figure               Row                     Contents
+===================  ======================  ===============================================
+mismatches           controller_bench        rows whose result differs from the model
+unknown_outputs      controller_reset        output ports found x or z at a clock edge
+reset_errors         controller_after_reset  wrong levels during reset, wrong rows after it
+rows                 none                    rows played through Verilator
+reset_edges_checked  none                    clock edges at which the reset test looked
+===================  ======================  ===============================================
+
+The bench exits non-zero when a simulator fails, when a row never completes
+or when a line of the simulators' output cannot be read. A row has not
+completed when the testbench sees no progress for
+``2 * (PRE_STEPS + 338) + 20`` steps.
+
+Model comparison
+~~~~~~~~~~~~~~~~
+
+Every row is given by its column levels and model parameters. The bench takes
+the row's decisions from ``model.decisions`` and its expected code and
+``over`` from ``model.counts``, and the testbench
+``tests/controller_bench_tb.sv`` plays the decisions into the controller as the
+comparator would:
+
+- The ramp position counts steps from the fall of ``ramp_rst``, and a
+  decision is taken only in a step with ``cmp_en`` high.
+- The decision of counted step k reaches ``cmp`` 150 ns after the falling
+  edge in step k, so the capture flop takes it on the edge that ends step k.
+- Between ramps ``cmp`` holds the last decision, as the latch does. The
+  count-0 edge of a reset ramp therefore sees the last signal decision of the
+  row before, which is 1 unless that row had no signal crossing, and the
+  count-0 edge of a signal ramp sees the last reset decision.
+- A ``cmp_en`` window that opens after a ``row_rst`` pulse is a signal ramp.
+
+A row counts as one mismatch when its code or ``over`` differs from the
+model, when it has other than exactly one valid pulse, or when its ramps are
+not 32 and 288 steps long. A valid pulse belongs to the row whose signal ramp
+ended last. The levels below come from seed 370.
+
+============  ====  ==========================================================
+Case          Rows  Levels
+============  ====  ==========================================================
+sweep         1060  light from -4 to 260 LSB with up to 0.5 LSB of jitter,
+                    offset uniform in -20 to 20 mV, LSB 1.8 to 2.2 mV, dark
+                    level 1.45 to 1.65 V, 0 to 3 idle steps before the row
+no_crossing   3     offset 40 to 60 mV and light 0.6 to 0.8 V, so neither
+                    ramp crosses
+first_step    4     crossing at the first counted step of the reset ramp,
+                    the signal ramp or both
+last_step     3     crossing at reset count 31 or signal count 287
+clip_low      5     signal count at or below the reset count
+clip_high     5     counts 255 and more apart
+overexposed   3     column at 0.85 V, held by the floor, against 1.6 V after
+                    reset, so the signal ramp never crosses
+back_to_back  60    15 groups of 2 to 6 rows with ``start`` held, at random
+                    levels, some of them overexposed
+============  ====  ==========================================================
+
+Reset test
+~~~~~~~~~~
+
+``tests/controller_reset_tb.sv`` starts with the clock running and ``rst_n``,
+``start`` and ``cmp`` unknown, and ``rst_n`` falls at 130 ns, before the first
+edge. From that fall on, every output port is checked for x or z 1 ns after
+both edges of every clock. A port with any unknown bit counts once at that
+edge. ``cmp`` stays unknown until the first ramp, so the first count-0 edge
+captures an unknown decision, which must never reach an output.
+
+``reset_errors`` counts outputs off their reset levels 1 ns after ``rst_n``
+falls or at an edge while it is low, and rows after a release that start on
+the wrong edge (the third after ``start`` rises, the fifth after a release
+with ``start`` high) or fail to give one valid pulse with code 100 and
+``over`` low (crossings at 16 and 116).
+
+====================  ===========================================================
+Case                  Reset
+====================  ===========================================================
+power_up              asserted before the first edge, released with ``start``
+                      high
+reset_in_settle,      asserted 37 ns after an edge in the middle of that phase
+reset_in_pre_run,     (in the gap while ``row_rst`` is high), released 150 ns
+reset_in_hold,        before the third edge after it
+reset_in_reset_ramp,
+reset_in_gap,
+reset_in_signal_ramp
+reset_at_result       asserted while ``valid`` is high
+short_pulse           a 50 ns pulse in the signal ramp that no edge sees
+release_before_edge,  released 1 ps before, at and 1 ps after a rising edge
+release_at_edge,
+release_after_edge
+reset_back_to_back    asserted in the second of two rows with ``start`` held,
+                      so a row starts again on its own after the release
+====================  ===========================================================
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/controller_stale_decision.patch`` tags each captured decision
+with the phase and step that begin at the capturing edge. The stale decision
+of a count-0 edge then counts as step 0 and every other decision one step
+late. Its ``[[fault]]`` entry expects ``controller_bench`` to fail.
+
+Runs
+~~~~
+
+We ran ``signoff sim signoff/column.toml controller --corner tt --out
+build/logic`` with Verilator 5.046 and Icarus Verilog 13.0, once on the
+project and once in a copy with the fault applied, and the bench's pytest
+cases:
+
+==========================================  ==========================================
+Run                                         Result
+==========================================  ==========================================
+bench                                       1143 rows, 0 mismatches, 0 unknown
+                                            outputs, 0 reset errors, 13463 edges
+                                            checked, 13 s
+bench with the fault applied                1140 mismatches, 0 unknown outputs,
+                                            15 reset errors
+``pytest tests/test_controller_bench.py``   39 passed
+==========================================  ==========================================
+
+The fault was checked by ``signoff sim`` in a patched copy, not through
+``signoff run``.
