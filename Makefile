@@ -162,3 +162,10 @@ $(CONTROLLER): $(CONTROLLER_RTL)
 
 clean:
 	rm -rf $(BUILD)
+
+# LAYOUT FLOW
+# the controller through the stock OpenROAD flow, printing the flow bench's figures
+.PHONY: flow
+
+flow:
+	flow/run.sh
