@@ -169,3 +169,10 @@ clean:
 
 controller-bench:
 	$(PYTHON) -m naha_column.controller_bench --out $(BUILD)/controller_bench
+
+# LAYOUT FLOW
+# the controller through the stock OpenROAD flow, printing the flow bench's figures
+.PHONY: flow
+
+flow:
+	flow/run.sh
