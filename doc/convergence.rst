@@ -213,23 +213,20 @@ the first mismatch sample of ``signoff sim`` on the reset-count deck at slow
 (``make convergence-reset``). Every setting keeps the column deck's charge
 tolerance (trap, reltol 1e-4), since the comparator-alone study found the
 default tolerance wrong at every ceiling above 0.1 ns, and only the ceiling
-is lowered. Beside the count we read the window that a raw offset must fall
-into, inn - inp just before the evaluations of the first and last counted
-steps.
+is lowered.
 
-===================  ===========  ==========  ==========  ========
-Setting              Reset count  First mV    Last mV     CPU (s)
-===================  ===========  ==========  ==========  ========
-reltol 1e-4, 2 ns    31           -25.152     23.166      477
-reltol 1e-4, 1 ns    31           -25.151     23.167      605
-reltol 1e-4, 0.5 ns  31           -25.151     23.155      878
-===================  ===========  ==========  ==========  ========
+===================  ===========  ========
+Setting              Reset count  CPU (s)
+===================  ===========  ========
+reltol 1e-4, 2 ns    13           188
+reltol 1e-4, 1 ns    13           270
+reltol 1e-4, 0.5 ns  13           306
+===================  ===========  ========
 
-The count and each of the 32 decisions are the same at every ceiling, and
-the window moves by at most 0.011 mV, so the reset-count deck runs at the
-2 ns ceiling. The sample makes no crossing at all: the comparator took the
-ramp as below the column in every step up to 23 mV of overdrive (design
-failures note, reset count at slow). The study therefore shows that the
-window and the decisions hold, not where a crossing lands, and it should
-be repeated on a sample that crosses once the comparator's offset at slow
-is mended. The CPU times come from a machine shared with other runs.
+The sample crosses at count 13, inside the window, and lands on the same
+count at every ceiling, so the reset-count deck runs at the 2 ns ceiling.
+This is the run of the present comparator (``make convergence-reset``,
+samples 1 and 2 counted 13 and 14). An earlier run of this study on the
+comparator before its late clock driver was changed made no crossing at
+all, so it showed only that the window and the decisions hold. The CPU
+times come from a machine shared with other runs.
