@@ -265,7 +265,9 @@ def comparator_points(table):
 def comparator_fit(points, cm_v):
     """Offset, delay at 1 mV, regeneration time constant and dead band at one common mode.
 
-    The offset lies midway between the staircase's last low decision and its first high one.
+    The offset lies midway between the staircase's last low decision and its first high one. On a
+    rising staircase a dead band looks like an offset, and the converter's ramps only rise, so the
+    model takes it as one.
     delay = t0 + tau ln(1 mV / (d - offset)) is fitted to the timed rising decisions. A rising step
     that gave no high decision widens the dead band to its overdrive, so the model decides nothing there."""
     first = 1
@@ -289,7 +291,7 @@ def comparator_fit(points, cm_v):
     rising = [point for point in ladder + staircase if point.difference_v > offset]
     missed = missed + [point for point in ladder if not point.high]
     timed = [point for point in rising if point.high and point.delay_s is not None]
-    dead = max((point.difference_v - offset for point in missed), default=0.0)
+    dead = max((point.difference_v - offset for point in missed if point.difference_v > offset), default=0.0)
     if not timed:
         return model.Comparator(cm_v, offset_v=offset, dead_v=float(dead))
 
