@@ -257,8 +257,8 @@ def comparator_points(table):
                for index, value in enumerate(DIFFERENCES) if value == PRESET_V]
     if sum(not point.correct for point in presets) * 2 > len(presets):
         wrong = sum(not point.correct for point in presets)
-        raise BenchError(f"{wrong} of {len(presets)} decisions 20 mV below the trip read high; "
-                         "the decision must read 1 with the ramp side above")
+        raise BenchError(f"{wrong} of {len(presets)} decisions 20 mV below the trip read high, so the "
+                         "comparator is inverted or decides nothing; the decision must read 1 with the ramp side above")
     return groups
 
 
@@ -267,34 +267,33 @@ def comparator_fit(points, cm_v):
 
     The offset lies midway between the staircase's last low decision and its first high one. On a
     rising staircase a dead band looks like an offset, and the converter's ramps only rise, so the
-    model takes it as one.
-    delay = t0 + tau ln(1 mV / (d - offset)) is fitted to the timed rising decisions. A rising step
-    that gave no high decision widens the dead band to its overdrive, so the model decides nothing there."""
-    first = 1
-    staircase = points[first:first + len(STAIRCASE)]
-    ladder = points[first + len(STAIRCASE) + 1::2]
-    highs = [index for index, point in enumerate(staircase) if point.high]
-    if len(highs) == len(staircase):
-        raise BenchError(f"at {cm_v} V every step of the staircase reads high: "
-                         f"the offset lies below {staircase[0].difference_v * 1e3:.2f} mV")
-    if not highs:
-        offset = 0.0
-        missed = staircase
+    model takes it as one. delay = t0 + tau ln(1 mV / (d - offset)) is fitted to the timed rising
+    decisions. Every evaluation that gave no correct decision in its half period (a preset left high,
+    a step above the offset left low) widens the dead band to its overdrive, so the model decides
+    nothing there."""
+    preset, staircase = points[0], points[1:1 + len(STAIRCASE)]
+    rungs = list(zip(points[1 + len(STAIRCASE)::2], points[2 + len(STAIRCASE)::2]))
+    failed = [point for point, _ in rungs if point.high]
+    offset = 0.0
+    if preset.high:
+        failed.append(preset)
     else:
-        last_low = max(index for index, point in enumerate(staircase) if not point.high)
-        if last_low + 1 >= len(staircase):
-            offset, missed = 0.0, staircase
-        else:
+        highs = [point.high for point in staircase]
+        if all(highs):
+            raise BenchError(f"at {cm_v} V every step of the staircase reads high: "
+                             f"the offset lies below {staircase[0].difference_v * 1e3:.2f} mV")
+        last_low = len(highs) - 1 - highs[::-1].index(False)
+        if last_low + 1 < len(staircase):
             offset = 0.5 * (staircase[last_low].difference_v + staircase[last_low + 1].difference_v)
-            missed = [point for point in staircase[:last_low + 1] if point.difference_v > offset]
+        failed += [point for point in staircase[:last_low + 1] if point.difference_v > offset]
+    failed += [rung for rung_preset, rung in rungs
+               if not rung_preset.high and not rung.high and rung.difference_v > offset]
+    dead = max((abs(point.difference_v - offset) for point in failed), default=0.0)
 
-    rising = [point for point in ladder + staircase if point.difference_v > offset]
-    missed = missed + [point for point in ladder if not point.high]
-    timed = [point for point in rising if point.high and point.delay_s is not None]
-    dead = max((point.difference_v - offset for point in missed if point.difference_v > offset), default=0.0)
+    timed = [point for point in staircase + [rung for _, rung in rungs]
+             if point.high and point.delay_s is not None and point.difference_v - offset > dead]
     if not timed:
         return model.Comparator(cm_v, offset_v=offset, dead_v=float(dead))
-
     overdrive = np.array([point.difference_v - offset for point in timed])
     delay = np.array([point.delay_s for point in timed])
     if np.unique(np.round(overdrive * 1e4)).size >= 2:

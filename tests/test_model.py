@@ -132,7 +132,7 @@ def comparator_table(offset=0.0, delay=20e-9, invert=False, dead=0.0, common_mod
             enable[period] = 1.8
             inp[period] = cm - difference
             decision[period] = 1.8 * state
-            if abs(difference - offset) > dead:
+            if abs(difference - offset) > (dead.get(cm, 0.0) if isinstance(dead, dict) else dead):
                 state = (difference - offset > 0) != invert
                 decision[period & (moment >= start + 200e-9 + delay)] = 1.8 * state
     decision[moment >= len(common_modes) * periods_per_cm * 400e-9] = 1.8 * state
@@ -165,6 +165,17 @@ def test_comparator_dead_band_beyond_the_staircase_carried():
         assert fit.dead_v == pytest.approx(2.5e-3, abs=1e-6)
     params = ideal(comparator=fits)
     assert model.code(params, DARK - 50.3 * LSB, DARK).code == 51
+
+
+def test_comparator_without_decisions_at_one_common_mode():
+    # as at slow near mid-scale: the latch keeps the previous common mode's last (high) decision
+    fits = model_bench.comparator_figures(comparator_table(dead={0.35: 30e-3}))["comparator"]
+    assert [fit.dead_v for fit in fits] == [0.0, pytest.approx(20e-3), 0.0]
+    params = ideal(comparator=fits, column_gain=1.0, vrst_v=0.1)
+    # 125 LSB crosses at 0.35 V, where the model decides nothing within 10 LSB either way; the dead
+    # band is interpolated in common mode, so near 0.1 V it is small
+    assert model.code(params, DARK - 125.3 * LSB, DARK).code > 130
+    assert abs(model.code(params, DARK - 5.3 * LSB, DARK).code - 5) <= 1
 
 
 def test_swapped_comparator_polarity_is_caught():
