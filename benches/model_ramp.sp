@@ -45,15 +45,15 @@ vramprst ramp_rst_source 0 pwl(0 {vdd18} {tpre} {vdd18} {tpre+2n} 0 {tdump} 0 {t
 rramprst ramp_rst_source ramp_rst_drive 1k
 xrampbuf ramp_rst_drive vss vss vdd18 vdd18 ramp_rst sky130_fd_sc_hd__buf_2
 
-.save ramp inn ramp_rst clamp vrst
+.save ramp ramp_rst clamp
 .tran 10n {tend+0.4u}
 
 .control
 run
-linearize ramp inn ramp_rst clamp vrst
+linearize ramp ramp_rst clamp
 set wr_singlescale
 set wr_vecnames
 set wr_precision = 8
-wrdata model_ramp.dat ramp inn ramp_rst clamp vrst
+wrdata model_ramp.dat ramp ramp_rst clamp
 .endc
 .end

@@ -27,7 +27,7 @@ class Comparator:
 
 @dataclass(frozen=True)
 class Params:
-    lsb_v: float = 2e-3             # ramp rise a step at the ramp generator, end-point line of the signal ramp
+    lsb_v: float = 2e-3             # ramp rise a step, end-point line; the column line's LSB at unit gains
     pre_run_lsb: float = 16.0       # ramp side's start below the column side, in ramp steps
     offset_v: float = 0.0           # ramp excess the comparator needs to say 1, at every common mode
     bow_v: float = 0.0              # ramp above its end-point line at mid ramp

@@ -5,7 +5,7 @@ import os
 import re
 import sys
 import time
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -31,7 +31,6 @@ DIFFERENCES = [PRESET_V] + STAIRCASE + [value for rung in LADDER for value in (P
 CLAMP_PERIODS = 2
 PERIOD = 400e-9
 COLUMN_SOURCE_V = 1.2
-LARGE_V = 15e-3
 
 # COUPLING AND FOLLOWER WINDOWS
 # ends of the held levels in benches/model_coupling.sp and benches/model_follower.sp
