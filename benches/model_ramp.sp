@@ -27,11 +27,15 @@ xbias ibias col iramp vpb vnb col vdd vdd33 vss bias
 carray col vss 1p
 
 * RAMP AND ITS LOAD
-* coupling capacitor into the comparator input, which only the clamp ties to vrst
+* The ramp drives the coupling network into the comparator's inputs, held disabled, with
+* the column's wire loads. The coupling cell's own parasitics and the comparator's input
+* capacitance lower the slope by about 3 % against a bare MIM into 31 fF.
 xramp iramp ramp ramp_rst vdd18 vss ramp_gen
-xcouple ramp inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xinput inn vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xclamp inn clamp vrst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcoupling col ramp inp inn vrst clamp vss coupling
+xcomparator inp inn vss vss q qb vpb vnb vdd vss comparator
+xshifter q qb shifted shiftedb vdd18 vss level_shifter
+cw_col col vss 5f
+cw_ramp ramp vss 5f
 vvrst vrst_source 0 0.1
 rvrst vrst_source vrst 1k
 cvrst vrst 0 10p

@@ -72,16 +72,18 @@ single transient, at most two at once with one thread each.
 Parameter          Deck                         How it is found
 =================  ===========================  ===========================================
 s, b               benches/model_ramp.sp        bias and ramp_gen through one row's ramp
-                                                phases, loaded as in the ramp bench (1 pF
-                                                coupling capacitor into about 31 fF and a
-                                                clamp switch). A quadratic is fitted to the
+                                                phases, loaded as in the column: the
+                                                coupling network into the comparator's
+                                                inputs (held disabled) and the column's
+                                                wire loads. A quadratic is fitted to the
                                                 signal ramp from its second step on.
 p, start shift     benches/model_ramp.sp        ramp at the clamp's release, and the reset
                                                 ramp's offset from the same quadratic
-g_col, g_ramp      benches/model_coupling.sp    the coupling cell with 31 fF on each input.
-                                                The column line and then the ramp step up by
-                                                0.1, 0.3 and 0.5 V, and each gain is the
-                                                slope of the differential input against it.
+g_col, g_ramp      benches/model_coupling.sp    the coupling network loaded by the disabled
+                                                comparator. The column line and then the
+                                                ramp step up by 0.1, 0.3 and 0.5 V, and
+                                                each gain is the slope of the differential
+                                                input against it.
 follower, D        benches/model_follower.sp    pixel3t, bias and 1 pF of column line. The
                                                 column's slope over 8 us of dark level gives
                                                 D, and twelve flashes of 1.86 fC give the
@@ -92,6 +94,15 @@ V_d                                             its inverter, driven from 20 koh
                                                 0.7 V
 vrst               column harness               its vrst parameter (0.1 V)
 =================  ===========================  ===========================================
+
+The ramp's load matters. Loaded as in the ramp bench (a bare 1 pF MIM into
+31 fF), the ramp rose 1.999 mV a step at typical, while the column run of the
+agreement bench measured 1.942 mV. The extracted coupling network puts about
+18 fF from the ramp to ground and 6 fF to the column line, and the wire load
+adds 5 fF. With that load the deck gives 1.944 mV. The ramp then also bows
+by -0.13 LSB (below its end-point line in the middle), most likely because
+the comparator's input capacitance, that of MOS gates, changes with the
+input voltage.
 
 At each common mode the comparator deck clamps both inputs to vrst, and then
 sets a new input difference before every evaluation. A 20 mV low preset is
