@@ -153,15 +153,16 @@ coupling network and level shifter extracted (kind models). Runs:
 =========================  ========  ========  ========
 Figure                     tt        slow      fast
 =========================  ========  ========  ========
-inl_lsb (at most 1)        0.273     5.22      0.210
-lsb_mv                     1.999     1.727     2.349
-bow_lsb                    0.010     0.009     0.016
-pre_run_lsb                16.69     16.68     16.69
-column_gain, ramp_gain     0.954     0.955     0.953
+inl_lsb (at most 1)        0.206     5.13      0.132
+lsb_mv                     1.944     1.692     2.263
+bow_lsb                    -0.131    -0.105    -0.117
+pre_run_lsb                16.52     16.40     16.65
+column_gain                0.967     0.971     0.962
+ramp_gain                  0.967     0.971     0.961
 sf_gain                    0.825     0.819     0.829
 droop_mv_per_ms            2.78      0.16      258.5
 dead_band_mv (worst)       0         19.4      0
-CPU of the decks, s        236       see below 244
+CPU of the four decks, s   251       228       250
 =========================  ========  ========  ========
 
 Comparator points (offset in mV, delay to the decision at 2 mV in ns, dead
@@ -177,16 +178,53 @@ cm, V  tt                   slow                 fast
 0.70   -0.25, 29.2, 0       -0.27, 118.6, 0      -0.25, 11.2, 0
 =====  ===================  ===================  ===================
 
-At typical the INL comes from the offset's bow against common mode, about
-1 mV deeper at 0.5 V than at either end. At slow the comparator makes no
-decision within the half period at 0.35 V, even with 19.4 mV of overdrive,
-and at 0.5 V only late ones, as the resolution bench and the column bench
-show (design failures note, resolution at slow). The model carries these
-as missing decisions, so conversions crossing between about 0.2 V and
-0.7 V come late, and the INL misses its limit at slow.
+At typical the INL comes from the ramp's bow and from the offset's change
+with common mode, about 1 mV deeper at 0.5 V than at either end. At slow the
+comparator makes no decision within the half period at 0.35 V, even with
+19.4 mV of overdrive, and at 0.5 V only late ones, as the resolution bench
+and the column bench show (design failures note, resolution at slow). The
+model carries these as missing decisions, so conversions crossing between
+about 0.2 V and 0.7 V come late, and the INL misses its limit at slow.
 
-The planted fault ``tests/faults/ramp_mirror_drain.patch`` wires one of the
-ramp mirror's four diode units as a second output. On a copy with the patch
-applied and ``make netlists`` rerun, ``signoff sim signoff/column.toml model
---corner tt -j 2`` read ``inl_lsb`` = 1.396 with a step of 5.28 mV and a bow
-of 1.76 LSB, against 0.273 on the design.
+The decks take about 4 minutes of CPU a corner, most of it the comparator
+deck, against the 3 minutes that the plan's budget gives the bench.
+
+Agreement with the transistors
+------------------------------
+
+The agreement bench (``python3 -m naha_column.agreement``) runs the column
+deck at the column bench's three flash levels and the model's four block
+decks in one queue, reads the column line at the clamp's release and at the
+signal ramp's start from each conversion, and prints the largest difference
+between the model's code and the transistor code.
+
+It ran once at typical (``NAHA_COLUMN_JOBS=2 signoff sim
+signoff/column.toml agreement --corner tt -j 2``), while the ramp deck still
+loaded the ramp with a bare MIM into 31 fF. It read ``code_diff_lsb`` = 7,
+because the model's step was 3 % too large. The conversions took 792, 823
+and 878 s of CPU.
+
+==============  =======  =======  =======
+Level           1        2        3
+==============  =======  =======  =======
+transistors     38       145      248
+model, bench    37       141      241
+model, later    39       146      249
+==============  =======  =======  =======
+
+The last row takes the parameters of the typical model run above, with the
+ramp loaded as in the column, and applies them to the column line levels of
+that same transistor run (``agreement.compare``, outside the bench). The
+worst difference is then 1 LSB. The bench itself has not been rerun with
+the present decks. The model's reset count reads 16 where the transistors
+read 17, within the 0.25 mV to which the staircase knows the offset at
+0.1 V.
+
+Planted fault
+-------------
+
+``tests/faults/ramp_mirror_drain.patch`` wires one of the ramp mirror's four
+diode units as a second output. On a copy with the patch applied and
+``make netlists`` rerun, ``signoff sim signoff/column.toml model --corner tt
+-j 2`` read ``inl_lsb`` = 1.219, with a step of 5.14 mV and a bow of
+1.50 LSB, against 0.206 on the design.
