@@ -60,10 +60,15 @@ class Counts:
 
 # RAMP AND PIXEL
 
-def ramp_v(params, steps):
+def ramp_rise_v(params, steps):
     """Ramp generator's rise from its release, at each step's decision (half a step after the edge)."""
     position = np.asarray(steps, dtype=float) + 0.5
     return params.lsb_v * position + 4 * params.bow_v * position * (SIGNAL_STEPS - position) / SIGNAL_STEPS**2
+
+
+def ramp_v(params, steps):
+    """Ramp side against the clamped column side, referred to the column line, at each step's decision."""
+    return (ramp_rise_v(params, steps) - params.pre_run_lsb * params.lsb_v) * params.ramp_gain / params.column_gain
 
 
 def column_level(params, pd_v):
@@ -127,7 +132,7 @@ def decisions_of_levels(params, signal_v, reset_v):
     # reset ramp
     steps = np.arange(RESET_STEPS)
     since_release = (HOLD_STEPS + steps + 0.5) * params.step_s
-    inn = params.vrst_v + params.ramp_gain * (ramp_v(params, steps) + params.reset_shift_lsb * params.lsb_v - pre_run_v)
+    inn = params.vrst_v + params.ramp_gain * (ramp_rise_v(params, steps) + params.reset_shift_lsb * params.lsb_v - pre_run_v)
     inp = params.vrst_v - params.column_gain * params.droop_v_per_s * since_release
     reset = _ramp_decisions(params, np.broadcast_to(inn, (signal_v.shape[0], RESET_STEPS)),
                             np.broadcast_to(inp, (signal_v.shape[0], RESET_STEPS)), rng)
@@ -135,7 +140,7 @@ def decisions_of_levels(params, signal_v, reset_v):
     # signal ramp
     steps = np.arange(SIGNAL_STEPS)
     since_start = (steps + 0.5) * params.step_s
-    inn = params.vrst_v + params.ramp_gain * (ramp_v(params, steps) - pre_run_v)
+    inn = params.vrst_v + params.ramp_gain * (ramp_rise_v(params, steps) - pre_run_v)
     inp = params.vrst_v + params.column_gain * (reset_v - params.droop_v_per_s * since_start - signal_v)
     signal = _ramp_decisions(params, np.broadcast_to(inn, inp.shape), inp, rng)
     return reset, signal

@@ -21,6 +21,11 @@ def test_ideal_ramp_and_comparator_give_the_exact_code(lsbs, expected):
     assert counts.reset == 16 and not counts.over
 
 
+def test_ramp_side_against_the_column_side():
+    assert model.ramp_v(ideal(), [0, 16]) == pytest.approx([-0.031, 0.001])
+    assert model.ramp_v(ideal(column_gain=0.5), [16]) == pytest.approx([0.002])
+
+
 def test_overexposed_pixel_gives_full_scale_and_over():
     counts = model.code(ideal(), DARK - 0.7, DARK)
     assert counts.code == 255
