@@ -43,6 +43,7 @@ class Row:
     high: float | None = None
     stretch: bool = False
     values: list = field(default_factory=list)
+    figure: str = ""
 
     def limit(self):
         if self.low is not None and self.high is not None:
@@ -122,7 +123,7 @@ def read_rows(configs, values):
         data = tomllib.loads(Path(config).read_text())
         for spec in data.get("spec", []):
             row = Row(spec["name"], spec.get("about", ""), spec.get("unit", ""), spec.get("min"), spec.get("max"),
-                      bool(spec.get("stretch", False)), values.get(spec["name"], []))
+                      bool(spec.get("stretch", False)), values.get(spec["name"], []), spec.get("figure", ""))
             rows.append(row)
     return rows
 
@@ -160,6 +161,8 @@ def cell_text(row, corner):
 
 def netlist_text(row):
     kinds = sorted({value.netlist for value in row.values})
+    if row.figure.startswith("model.") and kinds:
+        return "model, from " + ", ".join(kinds) + " block runs"
     return ", ".join(kinds) if kinds else "--"
 
 
@@ -275,6 +278,47 @@ def plot_offset(changes, path, label, limit_mv=12.0):
     pyplot.close(figure)
 
 
+def read_inl(path):
+    """Transition numbers and INL in LSB from the model bench's inl.txt."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no INL table")
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            rows.append((int(fields[0]), float(fields[1])))
+        except (ValueError, IndexError) as error:
+            raise DatasheetError(f"{path}: cannot read {line!r}") from error
+    if not rows:
+        raise DatasheetError(f"{path}: no transitions")
+    return np.array(rows).T
+
+
+def plot_inl(tables, path, label):
+    """The model's INL of every transition at each corner, which is its code transfer less the ideal line."""
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    for corner, colour in zip(CORNERS, ["tab:green", "tab:blue", "tab:red"]):
+        if corner in tables:
+            transition, inl = tables[corner]
+            axes.plot(transition, inl, color=colour, label=f"{corner}, worst {np.max(np.abs(inl)):.2f} LSB",
+                      linewidth=1)
+    if not tables:
+        raise DatasheetError("no INL tables to plot")
+    for limit in (-1, 1):
+        axes.axhline(limit, color="black", linestyle="--", linewidth=1)
+    axes.set_xlabel("code transition")
+    axes.set_ylabel("INL (LSB)")
+    axes.set_title(f"Model code-density INL, {label}", fontsize=8)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the run folder of signoff/column.toml (build/signoff/column)")
@@ -300,6 +344,14 @@ def main(argv=None):
         plot_droop(values, args.doc / "droop.png", args.label)
         curves.append(("droop.png", "Column droop from the clamp's release (signal) or the signal ramp's start "
                                     "(reset) to the crossing, at each corner's temperature."))
+        inl_tables = {corner: read_inl(args.run / "spec" / "model" / corner / "inl.txt")
+                      for corner in CORNERS if (args.run / "spec" / "model" / corner / "inl.txt").is_file()}
+        if inl_tables:
+            plot_inl(inl_tables, args.doc / "inl.png", args.label)
+            curves.append(("inl.png", "The model's code-density INL at every transition, from block simulations "
+                                      f"at {', '.join(inl_tables)}. The transfer is the ideal line plus this INL."))
+        else:
+            curves.append((None, "The model's INL is not drawn: the run holds no INL table of the model bench."))
         changes = read_sample_figures(args.run, "offset", "slow_sample_*", "change_mv")
         if changes:
             plot_offset(changes, args.doc / "offset.png", args.label)

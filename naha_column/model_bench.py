@@ -367,6 +367,13 @@ def characterise(folder, header, netlist, parallel=2):
     return params, sf_gain, jobs
 
 
+def write_inl(path, params, each):
+    """The INL of every transition, for the datasheet's plot."""
+    lines = [f"# column_lsb_mv {params.column_lsb_v * 1e3:.6g}", "# transition  inl_lsb"]
+    lines += [f"{number} {value:.5f}" for number, value in enumerate(each, start=1)]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--parallel", type=int, default=int(os.environ.get("NAHA_MODEL_JOBS", 2)),
@@ -382,7 +389,8 @@ def main(argv=None):
     started = time.monotonic()
     try:
         params, sf_gain, jobs = characterise(folder, header, netlist, args.parallel)
-        inl, _ = model.code_density_inl(params)
+        inl, each = model.code_density_inl(params)
+        write_inl(folder / "inl.txt", params, each)
     except (JobError, WaveformError, BenchError, model.ModelError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -82,3 +82,26 @@ def test_sample_figures_read_from_run_logs(tmp_path):
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"# comment\nchange_mv = {change}\nraw_mv = 1\n")
     assert datasheet.read_sample_figures(tmp_path, "offset", "slow_sample_*", "change_mv") == {1: -2.5, 2: 3.25}
+
+
+def test_inl_table_read_and_drawn(tmp_path):
+    table = tmp_path / "inl.txt"
+    table.write_text("# column_lsb_mv 1.94\n# transition  inl_lsb\n1 0.0\n2 0.25\n3 -0.5\n")
+    transition, inl = datasheet.read_inl(table)
+    assert list(transition) == [1, 2, 3] and list(inl) == [0.0, 0.25, -0.5]
+    datasheet.plot_inl({"tt": (transition, inl)}, tmp_path / "inl.png", "test run")
+    assert (tmp_path / "inl.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_garbled_inl_table_fails(tmp_path):
+    table = tmp_path / "inl.txt"
+    table.write_text("1 zero\n")
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.read_inl(table)
+
+
+def test_model_rows_are_labelled_model():
+    row = datasheet.Row("inl", figure="model.inl_lsb", values=[datasheet.Value("tt", {}, 0.2, "LSB", "schematic")])
+    assert datasheet.netlist_text(row).startswith("model")
+    row = datasheet.Row("power", figure="column.power_uw", values=[datasheet.Value("tt", {}, 6.6, "uW", "schematic")])
+    assert datasheet.netlist_text(row) == "schematic"
