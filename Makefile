@@ -176,3 +176,12 @@ controller-bench:
 
 flow:
 	flow/run.sh
+
+# DATASHEET
+# Results table and curves from the last `make test` run of the column configuration.
+DATASHEET_RUN ?= $(BUILD)/signoff/column
+DATASHEET_LABEL ?= run in $(DATASHEET_RUN)
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON) -m naha_column.datasheet $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)"

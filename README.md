@@ -99,8 +99,10 @@ minutes with JOBS=3.
 Outside CI, `make crossings` runs the shortest bench of each block at the
 crossings of the specification's ranges and writes the crossings record,
 `make noise-scurve` the comparator's noise S-curve, `make reset-mismatch`
-the reset count under mismatch (run on 12 of its 50 samples so far), `make overload-idle` the
-overload deck run on through a 1 ms idle at fast, and `make convergence-column`,
+the reset count under mismatch (50 samples at slow), `make overload-idle` the
+overload deck run on through a 1 ms idle at fast, `make flow` the controller
+through the stock OpenROAD flow, `make controller-bench` the controller's
+benches, and `make convergence-column`,
 `-overload`, `-overload-ci`, `-resolution` and `-reset` the time-step studies.
 
 `.ci/run` installs the apt and Python packages that it needs and calls
@@ -116,7 +118,9 @@ After that run only signoff/pending's reasons and this file changed.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and
 d_cosim, xschem, Magic, Netgen, KLayout's Python module, Verilator, Icarus
-Verilog, Yosys, Python 3.11 with the packages of requirements.txt, and
+Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME` (default /opt/orfs/flow), Python 3.11 with the packages of
+requirements.txt (numpy, matplotlib for the datasheet's curves, pytest), and
 `signoff`, the project's sign-off command. `signoff run` ends with a verdict
 line, and only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in signoff/pending. The SKY130 kit
@@ -130,8 +134,9 @@ is read from `$PDK_ROOT/sky130A`.
 | spice/ | column.spice, the column above the leaves |
 | layout/ | Magic Tcl scripts of the drawn blocks (level shifter, coupling network, comparator) and the picture script |
 | rtl/ | controller and its d_cosim wrapper |
+| flow/ | OpenROAD flow configuration, constraints and script for the controller |
 | benches/ | ngspice decks |
-| naha_column/ | Python measurements and records (product code) |
+| naha_column/ | Python measurements, records, the model and its benches, the datasheet's generator (product code) |
 | tests/ | pytest cases, Icarus testbench, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits copy, the pending list, records/ for runs outside CI |
-| doc/ | design notes, design review, design failures, layout, convergence, crossings |
+| doc/ | datasheet and its curves, design notes, design review, design failures, model, layout, convergence, crossings, records |
