@@ -378,6 +378,18 @@ with the comparator, level shifter and coupling network extracted.
   found at 0.2 V. The fix is that entry's, and the mismatch run is to be
   repeated after it.
 
+Model
+-----
+
+- The first agreement run at typical read 7 LSB (model 37, 141, 241 against
+  the transistors' 38, 145, 248). The model's ramp deck loaded the ramp as
+  the ramp bench does, a bare 1 pF MIM into 31 fF, and gave a step of
+  1.999 mV where the column measured 1.942 mV. The extracted coupling
+  network adds about 18 fF from the ramp to ground and 6 fF to the column
+  line, and the wire load 5 fF. The ramp and coupling decks now load the
+  ramp as the column does (coupling network, disabled comparator, wire
+  loads), which gives 1.944 mV (model note, agreement).
+
 Resolution at slow, still missed
 --------------------------------
 
