@@ -10,6 +10,11 @@ import numpy as np
 from .waveform import WaveformError, evaluations, read_table
 
 VECTORS = ["clock", "q", "qb", "expect"]
+DRIVE = "resolution_drive.txt"
+DRIVE_COLUMNS = ["time_s", "target_v", "idle_v", "timed_v"]
+OVERDRIVE = 2e-3          # V, the row's overdrive at the coupling network's inputs
+DRIVE_TOLERANCE = 50e-6   # V, allowed between the overdrive wanted and the one reached
+EDGE_MARGIN = 5e-9        # s, clock buffer delay between the source and the comparator's pin
 
 
 @dataclass
@@ -72,6 +77,58 @@ def crossing(time, signal, threshold):
     return time[0] + (threshold - signal[0]) * (time[1] - time[0]) / (signal[1] - signal[0])
 
 
+@dataclass
+class DrivePoint:
+    time: float
+    target: float
+    idle: float
+    timed: float
+
+
+def read_drive(path):
+    """The deck's record of col - ramp since the clamp opened, at each evaluating edge and
+    window end: wanted, reached with the comparator idle, and in the timed run."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise WaveformError(f"cannot read drive record {path}: {error}") from error
+    if not lines or [name.lower() for name in lines[0]] != DRIVE_COLUMNS:
+        raise WaveformError(f"{path}: the header is not {' '.join(DRIVE_COLUMNS)}")
+    points = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(DRIVE_COLUMNS):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, header has {len(DRIVE_COLUMNS)}")
+        try:
+            points.append(DrivePoint(*(float(field) for field in fields)))
+        except ValueError as error:
+            raise WaveformError(f"{path}:{number}: {error}") from error
+    if not points:
+        raise WaveformError(f"{path}: no drive points")
+    return points
+
+
+def check_drive(found, points):
+    """The drive points inside each timed window. Every one must want the row's overdrive
+    with the window's sign and must have reached it with the comparator idle."""
+    result = []
+    for decision in found:
+        inside = [point for point in points
+                  if decision.start - EDGE_MARGIN <= point.time <= decision.end + EDGE_MARGIN]
+        if not inside:
+            raise WaveformError(f"no drive point in the evaluation at {decision.start * 1e6:.3f} us")
+        for point in inside:
+            wanted = decision.direction * OVERDRIVE
+            if abs(point.target - wanted) > 1e-9:
+                raise WaveformError(f"the drive at {point.time * 1e6:.3f} us wants {point.target * 1e3:+.3f} mV, "
+                                    f"not {wanted * 1e3:+.3f} mV")
+            if abs(point.idle - point.target) > DRIVE_TOLERANCE:
+                raise WaveformError(f"the drive at {point.time * 1e6:.3f} us reached {point.idle * 1e3:+.4f} mV "
+                                    f"against {point.target * 1e3:+.3f} mV")
+        result += inside
+    return result
+
+
 def resolution_ns(found):
     """Worst delay of the windows in ns. A window without a correct decision reads as
     one whole clock period, which no limit below the period can pass."""
@@ -89,18 +146,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", help="wrdata table (default: resolution.dat in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None, help="comparator rail (default: $SIGNOFF_VDD)")
+    parser.add_argument("--drive", help=f"drive record (default: {DRIVE} beside the table)")
     args = parser.parse_args(argv)
     path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "resolution.dat")
+    drive = args.drive or os.path.join(os.path.dirname(path), DRIVE)
     vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
 
     try:
         if vdd is None:
             raise WaveformError("no comparator rail: give --vdd or set SIGNOFF_VDD")
         found = decisions(read_table(path, required=["time"] + VECTORS), float(vdd))
+        points = check_drive(found, read_drive(drive))
     except (WaveformError, ValueError) as error:
         print(f"delay: {error}", file=sys.stderr)
         return 1
 
+    for point in points:
+        print(f"# drive at {point.time * 1e6:.3f} us: {point.idle * 1e3:+.4f} mV idle, "
+              f"{point.timed * 1e3:+.4f} mV in the timed run")
     for decision in found:
         sign = "rise" if decision.direction > 0 else "fall"
         if decision.delay is None:

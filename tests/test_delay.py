@@ -99,10 +99,72 @@ def write(path, data, names):
             handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
 
 
+def write_drive(path, rows):
+    lines = ["time_s target_v idle_v timed_v"] + [" ".join(f"{value:.6g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# the window of the rising decision in period 1 runs from about 601 ns to 801 ns
+GOOD_DRIVE = [(200e-9, -20e-3, -20e-3, -20e-3), (600e-9, 2e-3, 2.01e-3, 2.3e-3), (800e-9, 2e-3, 1.99e-3, 1.8e-3)]
+
+
+def drive_points(rows):
+    return [delay.DrivePoint(*row) for row in rows]
+
+
+def test_drive_in_the_window_is_checked():
+    found = delay.decisions(table([(1, 1, 37e-9, VDD)]), VDD)
+    points = delay.check_drive(found, drive_points(GOOD_DRIVE))
+    assert [point.time for point in points] == [600e-9, 800e-9]
+
+
+@pytest.mark.parametrize("row, reason", [
+    ((600e-9, -2e-3, -2e-3, -2e-3), "swapped sign"),
+    ((600e-9, 4e-3, 4e-3, 4e-3), "twice the overdrive"),
+    ((600e-9, 2e-3, 1.9e-3, 2e-3), "0.1 mV short with the comparator idle"),
+])
+def test_wrong_drive_fails(row, reason):
+    found = delay.decisions(table([(1, 1, 37e-9, VDD)]), VDD)
+    with pytest.raises(WaveformError):
+        delay.check_drive(found, drive_points([row, GOOD_DRIVE[2]]))
+
+
+def test_window_without_a_drive_point_fails():
+    found = delay.decisions(table([(1, 1, 37e-9, VDD)]), VDD)
+    with pytest.raises(WaveformError):
+        delay.check_drive(found, drive_points(GOOD_DRIVE[:1]))
+
+
 def test_main_prints_the_figure(tmp_path, capsys):
     path = tmp_path / "resolution.dat"
     write(path, table([(1, 1, 37e-9, VDD)]), ["time", "clock", "q", "qb", "expect"])
+    write_drive(tmp_path / "resolution_drive.txt", GOOD_DRIVE)
     assert delay.main([str(path), "--vdd", "1.0"]) == 0
+    output = capsys.readouterr().out
+    assert "resolution_ns = 37.1" in output
+    assert "# drive at 0.600 us: +2.0100 mV idle, +2.3000 mV in the timed run" in output
+
+
+def test_main_fails_without_a_drive_record(tmp_path):
+    path = tmp_path / "resolution.dat"
+    write(path, table([(1, 1, 37e-9, VDD)]), ["time", "clock", "q", "qb", "expect"])
+    assert delay.main([str(path), "--vdd", "1.0"]) == 1
+
+
+def test_main_fails_on_a_garbled_drive_record(tmp_path):
+    path = tmp_path / "resolution.dat"
+    write(path, table([(1, 1, 37e-9, VDD)]), ["time", "clock", "q", "qb", "expect"])
+    drive = tmp_path / "resolution_drive.txt"
+    write_drive(drive, GOOD_DRIVE)
+    drive.write_text(drive.read_text().replace("0.00201", "0.0020x"))
+    assert delay.main([str(path), "--vdd", "1.0"]) == 1
+
+
+def test_main_takes_the_drive_record_by_name(tmp_path, capsys):
+    path = tmp_path / "resolution.dat"
+    write(path, table([(1, 1, 37e-9, VDD)]), ["time", "clock", "q", "qb", "expect"])
+    write_drive(tmp_path / "other.txt", GOOD_DRIVE)
+    assert delay.main([str(path), "--vdd", "1.0", "--drive", str(tmp_path / "other.txt")]) == 0
     assert "resolution_ns = 37.1" in capsys.readouterr().out
 
 
