@@ -14,21 +14,26 @@ naha-column comparator resolution at 2 mV overdrive, driven through the pixel's 
 * follow, one a clock period: a 20 mV preset low, +2 mV (q must rise), a 20 mV preset
 * high, -2 mV (q must fall). The presets make each timed decision a change of q.
 *
-* Overdrive is the change of col - ramp at the coupling network's inputs since the clamp
-* opened, as it was with ideal sources, so the row keeps its meaning. Both inputs now come
-* from the column's own blocks. ramp_gen runs from before the clamp opens, so the ramp
-* side is its current source on 1 pF and keeps every kick, as in a conversion. The column
-* side is the pixel's follower into the 0.5 uA load and 1 pF array, and its gate node pd
-* floats on its own capacitance. A current into pd makes the steps and carries the column
-* along with the ramp's slope, so the overdrive holds through each window. That current is
-* found before the timed run by passes with the comparator idle, each measuring col - ramp
-* at every evaluating edge and window end and correcting the charge, because the follower's
-* gain, the capacitance of pd and the ramp's slope all move with the corner.
+* Overdrive is inp - inn at the evaluating edge with the comparator idle. The clamp alone
+* cannot be trusted to zero the inputs here: at slow and cm = vdd its gate has about
+* 0.67 V of drive, and the 6 mV lift of the column at the pixel's reset release stays on
+* inp. Where the clamp settles, inp - inn is the change of col - ramp since the clamp
+* opened, less about 3 % that the comparator's input capacitance takes, so the row keeps
+* the meaning it had with fixed sources behind the coupling network. ramp_gen runs from before
+* the clamp opens, so the ramp side is its current source on 1 pF and keeps every kick, as
+* in a conversion. The column side is the pixel's follower into the 0.5 uA load and 1 pF
+* array, with its gate node pd floating on its own capacitance. A current into pd makes
+* the steps and moves the column with the ramp, so each window holds its overdrive. That
+* current is set before the timed run by passes with the comparator idle, each reading
+* inp - inn at every evaluating edge and window end and correcting the charge, because
+* the follower's gain, the capacitance of pd and the ramp's slope all move with the
+* corner. The deck records the overdrive reached, and the post fails a window off by more
+* than 50 uV.
 .param cm={cm_frac*vdd}
 .param tend=5u
-.csparam pd_capacitance=30f
+.csparam pd_capacitance=30f   $ a first guess, which the passes correct
 .csparam logic_high={vdd18}
-.csparam tolerance=20u
+.csparam tolerance=20u   $ V, largest error at which the passes stop
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -147,14 +152,13 @@ while done eq 0
   tran 2n 4.81u
   set pass_plot = $curplot
   * read in the pass's own plot, then kept in the constants
-  let drive = v(col) - v(xcol.ramp)
-  meas tran drive_reference find drive at=3e-6
+  let drive = v(xcol.inp) - v(xcol.inn)
   let values = vector(8) * 0
   let point = 0
   while point lt 8
     let t_point = point_time[point]
     meas tran drive_point find drive at=$&t_point
-    let values[point] = drive_point - drive_reference
+    let values[point] = drive_point
     let point = point + 1
   end
   let const.reached = values
@@ -180,16 +184,15 @@ while done eq 0
   end
   let pass = pass + 1
 end
-echo "idle passes $&pass, largest error $&largest V, gain from pd to col - ramp $&gain"
+echo "idle passes $&pass, largest error $&largest V, gain from pd to inp - inn $&gain"
 
 * TIMED RUN
 alter @vcmpen[pwl] = [ 0 0 3.1u 0 3.102u $&logic_high ]
 run
-let drive = v(col) - v(xcol.ramp)
-meas tran drive_reference find drive at=3e-6
+let drive = v(xcol.inp) - v(xcol.inn)
 
 * DRIVE RECORD
-* col - ramp change since the clamp opened at each point, idle and timed
+* inp - inn at each point, idle and timed
 echo "time_s target_v idle_v timed_v" > resolution_drive.txt
 let point = 0
 while point lt 8
@@ -197,7 +200,7 @@ while point lt 8
   let t_target = point_target[point]
   let t_reached = reached[point]
   meas tran drive_point find drive at=$&t_point
-  let timed = drive_point - drive_reference
+  let timed = drive_point
   echo "$&t_point $&t_target $&t_reached $&timed" >> resolution_drive.txt
   let point = point + 1
 end

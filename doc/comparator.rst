@@ -201,6 +201,118 @@ cleanly, but slow the middle of the range (below). At typical and
 cm = vdd the winning node returns to vdd and ``run`` falls about 10 ns after
 the clock edge (a run of the resolution deck with the inner nodes saved).
 
+Resolution through the column's drives
+--------------------------------------
+
+Every figure above was taken with the bench's former drive, ideal sources
+behind 20 kohm on both coupling capacitors. The bench now holds the column
+netlist and drives the coupling network as a conversion does: the pixel's
+follower into the 0.5 uA column load and a 1 pF array on the column side,
+and ramp_gen, fed by the bias block, on the ramp side. ``ramp_rst`` falls
+100 ns before the clamp opens, so through all four decisions the ramp side
+is ramp_gen's current source on its 1 pF and restores no kick, while the
+follower restores the column side (the design review's case G3).
+
+The photodiode node floats after the pixel's reset, and a bench current into
+it makes the steps and moves the column with the ramp. Before the timed run
+the deck sets that current by passes with the comparator disabled. Each pass
+reads the overdrive at every evaluating edge and window end and corrects the
+charge, until every point is within 20 uV. At typical that takes ten passes.
+The deck writes the overdrive wanted and reached to ``resolution_drive.txt``,
+and ``naha_column.delay`` fails a window whose drive is missing, of the wrong
+sign or more than 50 uV from 2 mV.
+
+The first version of the deck (commit 68c1426) took the overdrive as the
+change of col - ramp at the coupling network's inputs since the clamp
+opened, where the former sources applied it. Its grid at tt and slow is
+below, from ``signoff sim signoff/column.toml resolution --corner tt -j 2
+--out build/resdrive`` and ``signoff sim signoff/column.toml resolution
+--corner slow --at vdd=0.95 -j 2 --out build/resdrive_slow`` (the ``--at``
+on the rail keeps the run to the resolution and resolution_low_cm points).
+The comparator, coupling network and level shifter are extracted, the
+pixel, bias block and ramp_gen are schematics, and devices are nominal. The
+former figures are those of the CI run of commit 55dc3c0, on the same drawn
+blocks. Fast was not run on the new deck.
+
+=========  ========  ========  ========  ========  ========
+cm         tt,       tt, new   slow,     slow,     fast,
+           former    (ns)      former    new       former
+           (ns)                (ns)      (ns)      (ns)
+=========  ========  ========  ========  ========  ========
+0 V        19.5      19.36     73.6      73.08     9.0
+0.25 vdd   25.6      25.73     139.1     136.1     9.5
+0.30 vdd   32.4      31.95     miss      miss      9.9
+0.35 vdd   43.3      41.99     miss      miss      10.6
+0.40 vdd   58.8      54.28     miss      miss      11.5
+0.5 vdd    60.6      55.66     miss      miss      12.3
+0.75 vdd   24.5      23.62     104.4     98.73     9.7
+1.0 vdd    16.4      16.54     60.1      miss      7.6
+=========  ========  ========  ========  ========  ========
+
+The same tt run also gave 40.71, 61.39, 148.9, 56.34 and 33.79 ns at 0,
+0.25, 0.5, 0.75 and 1.0 vdd on a 0.9 V rail, a corner at which the
+resolution_0v9 row is not stated.
+
+Every point moved by less than 6 ns except slow at cm = vdd, which went
+from 60.1 ns to a miss. The saved waveforms of that run show the cause,
+and it is the bench. The pixel's reset is released at 2 us, 1 us before the
+clamp opens, and lifts the column by about 6 mV at slow. At cm = vdd the
+clamp's NMOS has only about 0.67 V of gate drive (1.62 V on a 0.95 V
+source, at 0 C), so it barely conducts, and inp - inn goes from 0 to
+5.99 mV between 2.0 and 2.89 us and stays there. The comparator then saw
++8.6 mV at the rising edge and +5.2 mV at the edge that should have been
+-2 mV, and q stayed high. At slow and 0.75 vdd the same lift decayed to
+0.25 mV by the clamp's opening, and at tt and cm = vdd to 0.96 mV. With
+fixed sources the inputs kept the operating point's levels, so the weak
+clamp never showed.
+
+The deck therefore takes the overdrive as inp - inn at the evaluating edge,
+with the comparator idle. Where the clamp settles this is the change of
+col - ramp less about 3 % that the comparator's input capacitance takes
+(0.03 to 0.09 mV of the 2 mV in every run above where the clamp settled),
+so the row keeps its meaning, and where it does not, the passes make up the
+difference. The final deck was run at the points below (``signoff sim
+signoff/column.toml resolution --corner slow --at vdd=0.95 --at
+cm_frac=1.0 -j 1 --out build/resdrive_fix_slow``, the same with
+``cm_frac=0.75`` into ``build/resdrive_fix_slow75``, and at tt with
+``--at vdd=1.0 --at cm_frac=0.25`` into ``build/resdrive_fix_tt``).
+
+=========  ======  =============  =============  =============
+cm         Corner  Former (ns)    First version  Final (ns)
+                                  (ns)
+=========  ======  =============  =============  =============
+0.25 vdd   tt      25.6           25.73          25.66
+0.75 vdd   slow    104.4          98.73          98.01
+1.0 vdd    slow    60.1           miss           59.74
+=========  ======  =============  =============  =============
+
+At slow and cm = vdd the comparator now sees the 2 mV it should, and the
+figure is back at its former value. The other points of the grid, and fast,
+were not rerun on the final deck.
+
+The comparator configuration runs the same deck. It lists neither the pixel
+nor ramp_gen as a cell, so there the deck's own includes of their
+schematics are simulated. ``signoff sim signoff/comparator.toml resolution
+--corner tt -j 1 --out build/resdrive_comparator`` gave 23.58 ns at 0.75 vdd
+on the final deck, against 24.5 ns in the CI run of commit 55dc3c0.
+
+In the timed run of the first version col - ramp at the evaluating edges
+lay above the idle passes' value at every typical point, by 0.13 to
+0.27 mV on the 1.0 V rail and 0.11 to 0.38 mV on 0.9 V. The shift is there
+at the first evaluation already (0.13 to 0.24 mV at 1.0 V), before any
+decision, so it comes from the comparator's enable and clock rather than
+from the kick of an earlier decision. It adds to the rising decision's
+overdrive and takes from the falling one's. Within a window the kick
+itself lands on the column side. At typical and 0.25 vdd the decision
+first pulls col down by about 1.8 mV, the follower then lifts it about
+2 mV above its level at the edge, and it falls back over some 150 ns, which
+fits a follower that pulls up with its own current and down only with the
+0.5 uA load. The ramp is back on its slope within 0.07 mV 50 ns after the
+edge. At the end of the rising window col - ramp stood 0.26 to 0.52 mV
+above the idle value at 1.0 V and up to 1.34 mV above it at 0.5 vdd on
+0.9 V, and by the next evaluating edge the excess was back to 0.18 to
+0.26 mV at 1.0 V.
+
 Slow corner, middle of the range
 --------------------------------
 

@@ -186,9 +186,34 @@ of an unloaded run.
 Resolution
 ----------
 
-The study reruns the resolution deck of ``signoff sim resolution`` at
-typical and 0.25 of vdd, where the comparator decides in about 17 ns, on our
-own copy of the deck.
+The resolution deck drives the coupling network through the pixel's
+follower and ramp_gen (comparator note, resolution through the column's
+drives). Its idle passes, which set the photodiode current with the
+comparator disabled, run at a 2 ns ceiling and are not part of the study.
+The timed run's ``.tran 0.1n`` was checked at typical and 0.25 of vdd. The
+0.1 ns line is ``signoff sim signoff/column.toml resolution --corner tt
+--at vdd=1.0 --at cm_frac=0.25 -j 1 --out build/resdrive_fix_tt``, and the
+0.05 ns line the study's rerun of that run deck (``python3 -m
+naha_column.deck_convergence resolution --run build/resdrive_fix_tt
+--point tt_cm_frac_0.25_vdd_1.0 --only ceiling_0.05n --parallel 1``).
+
+================  ==========  ===========  ===============
+Setting           Rise (ns)   Fall (ns)    Resolution (ns)
+================  ==========  ===========  ===============
+ceiling 0.1 ns    25.37       25.66        25.66
+ceiling 0.05 ns   25.37       25.66        25.66
+================  ==========  ===========  ===============
+
+Both decisions agree to 0.01 ns, and the input difference at the timed
+edges to 0.002 mV, so the deck keeps ``.tran 0.1n`` with no ceiling of its
+own. The 0.05 ns run took 459 s of CPU on a shared machine, and the 0.1 ns
+signoff run about 5.5 minutes of wall time beside it.
+
+The earlier deck, with 20 kohm sources on both coupling capacitors and the
+comparator of that time, gave the table below at the same point. Its figure
+stopped moving at the 0.1 ns step, which is also its ceiling: halving it
+moved the figure by 0.04 ns, while 0.2 ns was 0.4 ns off, and tighter charge
+tolerances at 0.1 ns changed it by 0.02 ns for more CPU.
 
 ================  ===============  ==========
 Setting           Resolution (ns)  CPU (s)
@@ -199,11 +224,6 @@ ceiling 0.1 ns    16.82            305
 charge, 0.1 ns    16.84            326
 ceiling 0.05 ns   16.86            675
 ================  ===============  ==========
-
-The figure stops moving at the deck's own 0.1 ns step, which is also its
-ceiling: halving it moves the figure by 0.04 ns, while 0.2 ns is 0.4 ns off.
-Tighter charge tolerances at 0.1 ns change it by 0.02 ns and cost more, so
-the resolution deck keeps ``.tran 0.1n`` with no ceiling of its own.
 
 Reset count
 -----------
