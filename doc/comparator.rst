@@ -405,9 +405,8 @@ with its readers of x and y on ``vpb`` and an 8 um late-clock capacitor.
 The same run on the present comparator, at the bench's 1 ns ceiling, left
 -0.177, -0.168, -0.153 and -0.142 mV at tt and -0.161, -0.151, -0.177 and
 -0.144 mV at slow, in the table's order, so the common-mode part is
-+0.025 mV at tt and -0.004 mV at slow. The converter now runs with vrst at
-0.5 V, where the crossings span about 0.5 V to 1.0 V, and the kick was not
-measured there.
++0.025 mV at tt and -0.004 mV at slow. The converter runs with vrst at
+0.1 V, as in this table.
 
 Mismatch at slow
 ~~~~~~~~~~~~~~~~
