@@ -11,7 +11,7 @@ JOBS ?= 3
 
 .PHONY: all netlists controller layouts pictures conversion convergence convergence-column convergence-overload \
 	convergence-overload-ci convergence-resolution convergence-reset test crossings reset-mismatch noise-scurve \
-	overload-idle clean
+	overload-idle feedback-race clean
 
 all: netlists controller layouts
 
@@ -185,3 +185,10 @@ DATASHEET_LABEL ?= run in $(DATASHEET_RUN)
 
 datasheet:
 	$(PYTHON) -m naha_column.datasheet $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)"
+
+# FEEDBACK RACE
+# Not part of CI: the comparator's input against its feedback current when the late clock
+# rises, at 0.2 V, 30 mismatch samples at tt and slow (design failures note, offset).
+feedback-race: netlists
+	-signoff sim signoff/records/feedback_race.toml feedback_race --corner slow,tt --samples 30 -j $(JOBS) \
+		--out $(BUILD)/feedback_race

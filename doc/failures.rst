@@ -447,6 +447,44 @@ comparator decides the wrong way round at slow (see the comparator
 entries), so the sweep has no valid crossing. No attempt has changed that
 apart from those listed for resolution, which share the cause.
 
+The mechanism at 0.2 V was found with a DC bench of the comparator's own
+units at the instant the late clock rises (``signoff sim
+signoff/records/feedback_race.toml feedback_race --corner slow,tt --samples
+30``, ``make feedback-race``). It holds x and y at 0.9 vdd, where they sit
+before the feedback gates turn on, with the six input units of each side
+at 0.2 V and the clock high, the sixteen feedback units of each side with
+the late clock high, and the well biases from the bias block. It prints the
+current that the gates take from x, the input's transconductance onto the
+difference of the two nodes' currents, and the input difference that
+balances the two nodes:
+
+======  ==============  ===========  ====================================
+Corner  x sinks, uA     gm, uS       balancing input, sigma of 30, mV
+======  ==============  ===========  ====================================
+slow    157.7           8.69         1358
+tt      288.4           76.3         222
+======  ==============  ===========  ====================================
+
+The feedback gates' pull-down is hundreds of times the input gates' pull-up
+at that instant (0.64 uA for the six input units against 241 uA for the
+sixteen feedback units at slow and x = 0.85 V, each group alone, in a
+scratch deck with fixed well biases of 0.47 V and 0.36 V that is not
+committed). At 0.2 V the input NMOS are off, so x and y stay
+at vdd until the late clock rises and no difference builds up before it.
+Both nodes then fall together at a few V/ns, and the decision is made by
+the mismatch of the sixteen feedback units, which the input's few uS
+cannot outweigh. This is why most samples decide the same way whatever
+the input and why the reset count clips in 32 of 50 columns at slow. The
+figures are on the schematic cells with nominal sizes, and they are a
+snapshot of a transient race, so they show the order of the effect and
+not the offset itself.
+
+A mend must start the race where the feedback current equals the input's,
+for example a late clock that rises slowly through the feedback NMOS
+threshold, or a few feedback units turned on ahead of the rest, and it must
+keep the regeneration at slow and mid-scale, which needs the full
+feedback. Neither has been tried yet, so the row stays pending.
+
 The bisection bench through the column's follower and ramp_gen confirms it
 on 21 mismatch samples at slow: 13 never change their decision at 0.2 V
 between -159 mV and +140 mV, and the other 8 change it at -128 mV to
