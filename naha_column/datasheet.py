@@ -248,15 +248,15 @@ def plot_droop(values, path, label):
 
 
 def read_sample_figures(run_dir, bench, pattern, name):
-    """A figure printed by each mismatch sample's run of a bench, by sample number."""
+    """A figure printed by each mismatch sample's run of a bench or by its post script, by sample number."""
     folders = sorted(Path(run_dir, "spec", bench).glob(pattern))
     found = {}
     for folder in folders:
         number = re.search(r"sample_(\d+)", folder.name)
-        log = folder / "run.log"
-        if not number or not log.is_file():
+        logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+        if not number or not logs:
             continue
-        figures = dict(FIGURE.findall(log.read_text()))
+        figures = dict(FIGURE.findall("\n".join(log.read_text() for log in logs)))
         if name in figures:
             found[int(number[1])] = float(figures[name])
     return found

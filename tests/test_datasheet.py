@@ -105,3 +105,11 @@ def test_model_rows_are_labelled_model():
     assert datasheet.netlist_text(row).startswith("model")
     row = datasheet.Row("power", figure="column.power_uw", values=[datasheet.Value("tt", {}, 6.6, "uW", "schematic")])
     assert datasheet.netlist_text(row) == "schematic"
+
+
+def test_sample_figures_read_from_post_logs(tmp_path):
+    folder = tmp_path / "spec" / "offset" / "slow_sample_3"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("ngspice output\n")
+    (folder / "post.log").write_text("raw_mv = -26.7\nchange_mv = 39.02\n")
+    assert datasheet.read_sample_figures(tmp_path, "offset", "slow_sample_*", "change_mv") == {3: 39.02}
