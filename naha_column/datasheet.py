@@ -17,7 +17,7 @@ import numpy as np
 
 CORNERS = ["tt", "slow", "fast"]
 CORNER_TEMPS = {"slow": 0.0, "tt": 27.0, "fast": 70.0}
-MISS_NS = 400.0                 # a window with no correct decision reads one clock period
+MISS_NS = 390.0                 # a window with no correct decision reads about one clock period (399.5 ns)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
@@ -209,13 +209,13 @@ def plot_resolution(rows, path, label):
         if not found:
             continue
         cm, delay = np.array(found).T
-        axes.plot(cm, np.minimum(delay, MISS_NS), "o-", color=colour, label=corner, markersize=4)
+        axes.plot(cm, np.minimum(delay, 400.0), "o-", color=colour, label=corner, markersize=4)
         missed = delay >= MISS_NS
-        axes.plot(cm[missed], np.full(missed.sum(), MISS_NS), "x", color=colour, markersize=8)
+        axes.plot(cm[missed], np.full(missed.sum(), 400.0), "x", color=colour, markersize=8)
     axes.axhline(160, color="black", linestyle="--", linewidth=1)
     axes.set_xlabel("common mode / vdd")
     axes.set_ylabel("resolution at 2 mV (ns)")
-    axes.set_ylim(0, MISS_NS * 1.05)
+    axes.set_ylim(0, 420)
     axes.set_title(f"Resolution, {label}", fontsize=8)
     axes.legend(fontsize=8)
     figure.tight_layout()
