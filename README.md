@@ -32,48 +32,84 @@ clipped to 0 to 255. The LSB is 2 mV at the column line and full scale is
 
 ## Results
 
-The figures come from CI's `signoff run signoff/column.toml` (the `.ci/run`
-of commit 55dc3c0) with the comparator, level shifter and coupling network
-extracted and the pixel, bias block and ramp generator as schematics, which
-signoff labels "schematic" because the bias block is not drawn. The model is
-not built. Every row that is not met stands in signoff/pending.
+The table comes from CI's `signoff run signoff/column.toml`, in the
+`.ci/run` of commit 7c1018f in a fresh clone beside a copy of the shared
+folder (`CI=true`, an empty HOME). The comparator, level shifter and
+coupling network are extracted, and the pixel, bias block and ramp
+generator are schematics, so signoff labels the figures "schematic" because
+the bias block is not drawn. inl is the model's, with its parameters from
+block simulations at the same corner. A figure at a corner is the worst over
+the row's points, "miss" is no correct decision within the 200 ns half
+period, and "--" is a corner at which the row is not run. The datasheet
+(doc/datasheet.rst) gives the same table with the netlist of each figure,
+and its curves. Every row that is not met stands in signoff/pending with its
+reason.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| function_typical, three conversions | 1 | 1 (codes 38, 145, 248) | tt | met |
-| function, every corner | 1 | 1 at tt and fast; 0 at slow (level 3 reads 255) | slow | missed |
-| code_error_typical | at most 1.5 LSB | 1.32 LSB (ideal 38.1, 145.5, 249.3) | tt | met |
-| code_error, every corner | at most 3 LSB | 1.32, 8.38, 0.54 LSB (slow codes 37, 151, 255 against 37.2, 143.4, 246.6) | tt, slow, fast | missed at slow |
-| resolution, 0 V to vdd | at most 160 ns | 19.5, 25.6, 60.6, 24.5, 16.4 ns | tt, 0 to vdd | met |
-| resolution, 0 V to vdd | at most 160 ns | 73.6, 139.1, miss, 104.4, 60.1 ns | slow | missed at 0.5 vdd |
-| resolution, 0 V to vdd | at most 160 ns | 9.0, 9.5, 12.3, 9.7, 7.6 ns | fast | met |
-| resolution_0v9 (stretch) | at most 160 ns | 137.9, miss, miss, miss, 113.4 ns | slow, 0.9 V | printed |
-| resolution_low_cm (own), 0.30 to 0.40 vdd | at most 160 ns | 32.4, 43.3, 58.8 ns at tt; 9.9, 10.6, 11.5 ns at fast; miss at slow | | missed at slow |
-| offset_change, 50 samples | sigma at most 12 mV | not computed: 16 samples never change their decision at 0.2 V; the 33 others give a change of -63 mV mean, 48 mV sigma | slow | missed |
-| power | at most 20 uW | 6.59 uW | tt | met |
-| noise, .noise estimate with the S-curve's window | at most 2.4 mV rms | 1.90 mV rms | tt | met |
-| overload, overload_ramp_side (own), one overexposed pixel, row and 19 us of idle | at most 1.8 V | 1.458 V, 0.702 V worst | fast | met |
-| overload_low (own) | at least -0.3 V | -0.050 V worst | fast | met |
-| overload_code (own) | 255 | 255 at every corner | | met |
-| ramp_bow (own) | at most 0.25 LSB | 0.017 LSB worst | fast | met |
-| floor_share (own) | at most 1 % | 0.38 % worst | fast | met |
-| wells_nwell_bias, wells_pwell_bias (own) | at most 0.5 V | 0.48 V, 0.36 V worst | slow | met |
-| wells_margin (own), vpb - vnb | at least -0.1 V | 0.108 V worst | slow | met |
-| wells_current (own) | at most 5 uA | 0.26 uA worst | fast | met |
-| wells_margin_0v9, wells_current_0v9 (own) | -0.1 V, 5 uA | 0.076 V, 0.21 uA worst | 0.9 V | met |
-| comparator_resolution (comparator configuration) | at most 160 ns | 24.5, 104.4, 9.6 ns at 0.75 vdd | tt, slow, fast | met, held open by the undrawn bias block |
-| level shifter and coupling configurations | DRC, LVS, own rows | clean | | SIGNOFF PASS |
-| inl, model_agreement, controller_bench, controller_reset, flow | | not built | | open |
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| function_typical | at least 1 | 1 | -- | -- | met |
+| function | at least 1 | 1 | 0 | 1 | unmet, pending |
+| code_error_typical | at most 1.5 LSB | 1.325 | -- | -- | met |
+| code_error | at most 3 LSB | 1.325 | 8.378 | 0.545 | unmet, pending |
+| resolution | at most 160 ns | 55.28 (cm_frac 0.5) | miss (cm_frac 0.5) | 12.05 (cm_frac 0.5) | unmet, pending |
+| resolution_0v9 | at most 160 ns | -- | miss (cm_frac 0.25, vdd 0.9) | -- | printed |
+| offset_change | at most 12 mV | -- | -- | -- | unmet, pending |
+| offset_raw | reported mV | -- | -- | -- | printed |
+| power | at most 20 uW | 6.586 | -- | -- | met |
+| noise | at most 2.4 mV rms | 1.902 | -- | -- | met |
+| inl | at most 1 LSB | 0.2058 | 5.129 | 0.1317 | unmet, pending |
+| model_agreement | at most 1 LSB | 1 | -- | -- | met |
+| controller_bench | at most 0 | 0 | -- | -- | met |
+| controller_reset | at most 0 | 0 | -- | -- | met |
+| flow_violations | at most 0 | 0 | -- | -- | met |
+| flow_setup | at least 0 ns | 19.7 | -- | -- | met |
+| flow_hold | at least 0 ns | 0.1196 | -- | -- | met |
+| overload | at most 1.8 V | 1.275 | 1.109 | 1.458 | met |
+| overload_ramp_side | at most 1.8 V | 0.6199 | 0.5545 | 0.7017 | met |
+| overload_low | at least -0.3 V | -0.03448 | -0.01983 | -0.05004 | met |
+| overload_code | at least 255 | 255 | 255 | 255 | met |
+| resolution_low_cm | at most 160 ns | 53.9 (cm_frac 0.4) | miss (cm_frac 0.3) | 11.34 (cm_frac 0.4) | unmet, pending |
+| droop_signal_1 | reported mV | -0.08665 | 0.2657 | 1.546 | printed |
+| droop_reset_1 | reported mV | 0.113 | -0.169 | 5.948 | printed |
+| droop_signal_2 | reported mV | -0.08694 | 0.2684 | 1.448 | printed |
+| droop_reset_2 | reported mV | 0.08338 | 0.6338 | 16.39 | printed |
+| droop_signal_3 | reported mV | -0.08759 | 0.2697 | 1.354 | printed |
+| droop_reset_3 | reported mV | -0.09277 | 0.7333 | 26.26 | printed |
+| ramp_bow | at most 0.25 LSB | 0.01091 | 0.009498 | 0.01656 | met |
+| ramp_lsb | reported mV | 1.999 | 1.727 | 2.349 | printed |
+| floor_share | at most 1 % | 0.136 | 0.04643 | 0.3797 | met |
+| wells_nwell_bias | at most 0.5 V | 0.431 | 0.4796 | 0.3586 | met |
+| wells_pwell_bias | at most 0.5 V | 0.2814 | 0.3564 | 0.1563 | met |
+| wells_margin | at least -0.1 V | 0.2788 | 0.1075 | 0.5241 | met |
+| wells_current | at most 5 uA | 0.07747 | 0.03351 | 0.2619 | met |
+| wells_margin_0v9 | at least -0.1 V | 0.19 (vdd 0.9) | 0.0756 (vdd 0.9) | 0.3856 (vdd 0.9) | met |
+| wells_current_0v9 | at most 5 uA | 0.06013 (vdd 0.9) | 0.02396 (vdd 0.9) | 0.2053 (vdd 0.9) | met |
+| controller_after_reset | at most 0 | 0 | -- | -- | met |
 
-"miss" is no correct decision within the 200 ns half period. At typical
-and low common mode the comparator decides while x and y fall together
-after the late clock rises, so the drawing balances the capacitance of x
-and y to 0.01 fF, and the late clock's driver is a small gate so that its
-edge does not lift x and y above vdd through the wiring (design failures
-note, extracted comparator). At slow the middle of the range still makes
-no decision within the half period, which sets the slow conversion error,
-and at slow and 0.2 V many mismatch samples decide the same way whatever
-the input, which leaves the offset row unmeasured.
+The other configurations of that run: the comparator's ended `SIGNOFF OPEN`
+(comparator_resolution 23.58, 98.02 and 9.48 ns at 0.75 vdd, met, but held
+because its bench also holds the undrawn bias block, pixel and ramp_gen), and
+the coupling network's and level shifter's `SIGNOFF PASS`. The column
+configuration ended `SIGNOFF FAIL` on one item: signoff judges the planted
+ramp-mirror fault only where the inl row passes without it, and inl misses at
+slow. That fault now stands in signoff/pending (it moves inl at tt from 0.206
+to 1.219 LSB), and every other failed item was on the pending list. The
+controller's benches gave 0 mismatches over 1143 rows and 0 unknown outputs,
+the flow 0 violations with 19.70 ns of setup and 0.12 ns of hold slack at the
+slow and fast corners with a 5 % derate, and the stale-decision and floor
+replica faults were caught.
+
+At slow the middle of the range makes no decision within the half period,
+which sets the slow conversion error and the model's INL at slow (design
+failures note, resolution at slow). At 0.2 V the feedback gates' pull-down
+is hundreds of times the input gates' pull-up when the late clock rises, so
+the mismatch of the feedback units decides and most samples at slow decide
+the same way whatever the input. This leaves the offset row unmeasured and
+clips the reset count in 32 of 50 columns at slow (design failures note,
+offset). In that run 16 of the 50 offset samples never changed their
+decision at 0.2 V between about -156 mV and +135 mV, one made no decision,
+and the 33 that tripped gave an offset change of -63 mV mean and 47 mV
+sigma.
 
 ## Use
 
@@ -91,10 +127,11 @@ reset counts. It exits 0 whenever the conversions ran to their end, also
 when a code misses its row, and non-zero only when a conversion did not run.
 The column bench runs its three conversions as separate ngspice jobs, JOBS
 at a time (default 3). With the drawn blocks extracted and the solver at
-reltol 1e-4, one conversion took about 2100 to 2260 s of CPU in the CI run
-below, where the machine was shared with the other benches; unloaded it
-takes about half of that, so `make conversion` takes roughly 20 to 40
-minutes with JOBS=3.
+reltol 1e-4, one conversion took 1220 to 1403 s of CPU in the CI run
+below (38 to 42 minutes of wall time a corner), where the machine was shared
+with the other benches. The agreement bench's conversions at typical took
+853 to 951 s when run with fewer benches beside them, so `make conversion`
+takes roughly 15 to 25 minutes with JOBS=3.
 
 Outside CI, `make crossings` runs the shortest bench of each block at the
 crossings of the specification's ranges and writes the crossings record,
@@ -106,15 +143,16 @@ benches, and `make convergence-column`,
 `-overload`, `-overload-ci`, `-resolution` and `-reset` the time-step studies.
 
 `.ci/run` installs the apt and Python packages that it needs and calls
-`make test`. In a fresh clone beside a copy of the shared folder, started
-with `env -i` (PATH, PDK_ROOT, an empty HOME) on 8 cores and without
-`CI=true`, the run of commit 55dc3c0 took 7174 s (about two
-hours, against an aim of 30 minutes) and exited 0: the column and comparator
-configurations ended `SIGNOFF OPEN`, with everything that failed on the
-pending list, and the level shifter and coupling network `SIGNOFF PASS`.
-Most of the time goes to the nine column conversions (about 64 minutes of
-wall time side by side), the 50 offset samples and the three overload runs.
-After that run only signoff/pending's reasons and this file changed.
+`make test`. In a fresh clone of commit 7c1018f beside a copy of the shared
+folder, started with `CI=true` and an empty HOME on 8 cores, it ran for
+about 5900 s (about 100 minutes, against an aim of 30) and exited 1, because
+the column configuration ended `SIGNOFF FAIL` on its planted ramp-mirror
+fault, which signoff asks to be listed while the inl row misses at slow. The
+row was then added to signoff/pending, and `signoff run
+signoff/column.toml --only faults` was run on a fresh clone of the next
+commit; the whole of CI was not run again. The column configuration's rows
+took 5088 s of that run, most of it the nine column conversions, the
+agreement bench's three, the 50 offset samples and the three overload runs.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and
 d_cosim, xschem, Magic, Netgen, KLayout's Python module, Verilator, Icarus
