@@ -192,3 +192,5 @@ datasheet:
 feedback-race: netlists
 	-signoff sim signoff/records/feedback_race.toml feedback_race --corner slow,tt --samples 30 -j $(JOBS) \
 		--out $(BUILD)/feedback_race
+	-signoff sim signoff/records/feedback_race.toml feedback_race --corner slow --samples 30 \
+		--at late_frac=0.4,0.5,0.6,0.8,1.0 -j $(JOBS) --out $(BUILD)/feedback_race_late

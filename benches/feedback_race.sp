@@ -2,8 +2,10 @@ naha-column comparator: input against feedback current at the late clock's risin
 .option num_threads=1
 
 * x and y are held at vnode_frac*vdd, where they sit when ck_late rises, and the input
-* gates see cm plus or minus half of dv. The unit counts are those of xschem/comparator.py.
-.param cm=0.2 vnode_frac=0.9 dv=0
+* gates see cm plus or minus half of dv. late_frac*vdd on the feedback gates' clock pins
+* stands for a late clock caught partway up its edge. The unit counts are those of
+* xschem/comparator.py.
+.param cm=0.2 vnode_frac=0.9 late_frac=1 dv=0
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -22,6 +24,7 @@ vx x 0 {vnode_frac*vdd}
 vy y 0 {vnode_frac*vdd}
 vinp inp 0 {cm+dv/2}
 vinn inn 0 {cm-dv/2}
+vlate late 0 {late_frac*vdd}
 
 * INPUT GATES, CLOCK HIGH
 xi1_0 inp vdd vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
@@ -38,38 +41,38 @@ xi1_5 inp vdd vss vss vpb vdd x sky130_fd_sc_hd__nand2_1
 xi2_5 inn vdd vss vss vpb vdd y sky130_fd_sc_hd__nand2_1
 
 * FEEDBACK GATES, CK_LATE HIGH, IN THE ISOLATED P-WELL
-xi3_0 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_0 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_1 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_1 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_2 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_2 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_3 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_3 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_4 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_4 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_5 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_5 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_6 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_6 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_7 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_7 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_8 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_8 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_9 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_9 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_10 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_10 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_11 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_11 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_12 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_12 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_13 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_13 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_14 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_14 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
-xi3_15 vdd y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
-xi4_15 vdd x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_0 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_0 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_1 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_1 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_2 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_2 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_3 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_3 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_4 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_4 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_5 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_5 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_6 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_6 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_7 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_7 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_8 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_8 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_9 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_9 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_10 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_10 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_11 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_11 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_12 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_12 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_13 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_13 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_14 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_14 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
+xi3_15 late y vss vnb vpb vdd x sky130_fd_sc_hd__nand2_1
+xi4_15 late x vss vnb vpb vdd y sky130_fd_sc_hd__nand2_1
 
 .control
 op

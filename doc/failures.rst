@@ -479,11 +479,29 @@ figures are on the schematic cells with nominal sizes, and they are a
 snapshot of a transient race, so they show the order of the effect and
 not the offset itself.
 
-A mend must start the race where the feedback current equals the input's,
-for example a late clock that rises slowly through the feedback NMOS
-threshold, or a few feedback units turned on ahead of the rest, and it must
-keep the regeneration at slow and mid-scale, which needs the full
-feedback. Neither has been tried yet, so the row stays pending.
+The same bench with the feedback gates' clock pins held partway up the
+late clock's edge (``--corner slow --samples 30 --at
+late_frac=0.4,0.5,0.6,0.8,1.0``) shows where the input would win:
+
+==========  =====================  ====================================
+late_frac   x sinks, uA (range)    balancing input, sigma of 30, mV
+==========  =====================  ====================================
+0.4         -0.60 to -0.41         7.3
+0.5         -0.40 to 0.30          17
+0.6         0.59 to 5.20           91
+0.8         26.4 to 64.2           585
+1.0         80.2 to 174.3          1360
+==========  =====================  ====================================
+
+Where the feedback current is about equal to the input's (0.4 to 0.5 of
+vdd on the late clock) the balancing input spreads by 7 to 17 mV, near the
+offset row's 12 mV. A mend must therefore start the race there, for example
+with a late clock that rises slowly through the feedback NMOS threshold, or
+a few feedback units turned on ahead of the rest, and it must keep the
+regeneration at slow and mid-scale, which needs the full feedback. Neither
+has been tried yet, so the row stays pending. The same runs show vnb moving
+from 0.09 V to 0.37 V over the samples, so the p-well bias's own mismatch
+also needs a look.
 
 The bisection bench through the column's follower and ramp_gen confirms it
 on 21 mismatch samples at slow: 13 never change their decision at 0.2 V
