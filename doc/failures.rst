@@ -498,10 +498,58 @@ vdd on the late clock) the balancing input spreads by 7 to 17 mV, near the
 offset row's 12 mV. A mend must therefore start the race there, for example
 with a late clock that rises slowly through the feedback NMOS threshold, or
 a few feedback units turned on ahead of the rest, and it must keep the
-regeneration at slow and mid-scale, which needs the full feedback. Neither
-has been tried yet, so the row stays pending. The same runs show vnb moving
+regeneration at slow and mid-scale, which needs the full feedback. The same runs show vnb moving
 from 0.09 V to 0.37 V over the samples, so the p-well bias's own mismatch
 also needs a look.
+
+Attempts at the mend, each a run of the offset bench at slow on the
+schematic comparator, mismatch samples 1 to 6 (``signoff sim
+signoff/column.toml offset --corner slow --samples 6 --schematic``), in a
+copy of the project whose comparator netlist was edited by hand. Both are
+diagnostics with an ideal resistor, not designs:
+
+==========================  ================================================
+Late clock                  raw offset at 0.2 V, samples 1 to 6, mV
+==========================  ================================================
+as designed                 never, never, 43.4, 2.1, never, never
+100 kohm in series          -135.8, -102.5, 37.4, -2.9, never, never
+1 Mohm in series            -22.3, -21.5, 14.6, 1.7, -37.0, -68.7
+==========================  ================================================
+
+The resistors and the feedback gates' clock pins make RCs of about 7 ns
+and 70 ns (estimated from the pins' capacitance, not measured). With 1 Mohm
+every sample trips, and the offset changes from 0.2 V to 0.8 V are 6.6,
+7.5, -12.2, -22.3, 48.2 and 69.8 mV, a spread still above the row's 12 mV
+but no longer set by the feedback units alone.
+
+The slow edge costs resolution. The resolution bench on the same schematic
+copies (``signoff sim signoff/column.toml resolution --corner slow --at
+cm_frac=0.25,0.75 --at vdd=0.95 --schematic``, and at tt with vdd=1.0):
+
+======  =======  ===============  =================
+Corner  cm/vdd   as designed, ns  1 Mohm in series, ns
+======  =======  ===============  =================
+slow    0.25     60.45            96.0
+slow    0.75     42.55            58.32
+tt      0.25     11.5             63.84
+tt      0.75     10.63            36.87
+======  =======  ===============  =================
+
+The schematic decides faster than the drawing, whose x and y carry about
+64 fF each, and the extracted comparator already takes 135.6 ns at slow
+and 0.25 vdd (CI run of commit 7c1018f), so the same 36 ns would put it
+past the 160 ns row. A mend that works must slow only the start of the
+feedback, for example a few feedback units on a slow late clock and the
+rest on the present one.
+
+"never" is a sample whose decisions at 0.2 V never change between about
+-160 mV and +140 mV. A slower edge lets two more samples trip, far outside
+the reset ramp's window, and leaves two that never do, because once the
+feedback current passes the input's it grows by a decade for every 60 to
+90 mV more on the late clock (the subthreshold swing at 0 C, an
+estimate). The late clock must therefore cross the balance point slowly,
+over tens of ns, which the half period can afford only if the regeneration
+at slow and mid-scale does not need the same time.
 
 The bisection bench through the column's follower and ramp_gen confirms it
 on 21 mismatch samples at slow: 13 never change their decision at 0.2 V
