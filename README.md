@@ -148,9 +148,10 @@ folder, started with `CI=true` and an empty HOME on 8 cores, it ran for
 about 5900 s (about 100 minutes, against an aim of 30) and exited 1, because
 the column configuration ended `SIGNOFF FAIL` on its planted ramp-mirror
 fault, which signoff asks to be listed while the inl row misses at slow. The
-row was then added to signoff/pending, and `signoff run
-signoff/column.toml --only faults` was run on a fresh clone of the next
-commit; the whole of CI was not run again. The column configuration's rows
+row was then added to signoff/pending. The whole of CI was not run again.
+`signoff run signoff/column.toml --only faults` on a fresh clone was
+stopped before its end, because it reruns every row without the faults
+first, so the new row is not confirmed by a run. The column configuration's rows
 took 5088 s of that run, most of it the nine column conversions, the
 agreement bench's three, the 50 offset samples and the three overload runs.
 
