@@ -4,9 +4,9 @@ import argparse
 import os
 import sys
 import time
-from pathlib import Path
 
 from naha_column import column, conversion, model, model_bench
+from naha_column.conversion import signoff_paths
 from naha_column.waveform import WaveformError, edges, read_table, value_at
 
 
@@ -52,12 +52,10 @@ def main(argv=None):
     parser.add_argument("--parallel", type=int, default=int(os.environ.get("NAHA_COLUMN_JOBS", 3)),
                         help="ngspice jobs at a time (default: NAHA_COLUMN_JOBS, else 3)")
     args = parser.parse_args(argv)
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    except KeyError as error:
-        print(f"agreement: {error.args[0]} is not set; run this bench through signoff", file=sys.stderr)
+    paths = signoff_paths("agreement")
+    if paths is None:
         return 1
+    header, netlist, folder = paths
 
     started = time.monotonic()
     try:

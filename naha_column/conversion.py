@@ -187,6 +187,16 @@ def summary(text):
     return "\n".join(lines + [", ".join(extras)])
 
 
+def signoff_paths(program):
+    """The corner's header, netlist and run folder that signoff gives a command bench, or None with
+    the reason printed when the bench was not started by signoff."""
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ.get("SIGNOFF_DIR", "."))
+    except KeyError as error:
+        print(f"{program}: {error.args[0]} is not set; run this bench through signoff", file=sys.stderr)
+        return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--parallel", type=int, default=int(os.environ.get("NAHA_COLUMN_JOBS", 3)),
@@ -201,12 +211,10 @@ def main(argv=None):
             print(f"conversion: {error}; the conversion did not run to its end", file=sys.stderr)
             return 1
         return 0
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    except KeyError as error:
-        print(f"conversion: {error.args[0]} is not set; run this bench through signoff", file=sys.stderr)
+    paths = signoff_paths("conversion")
+    if paths is None:
         return 1
+    header, netlist, folder = paths
 
     started = time.monotonic()
     try:

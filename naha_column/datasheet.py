@@ -196,10 +196,25 @@ def _pyplot():
     return pyplot
 
 
+def _axes():
+    figure, axes = _pyplot().subplots(figsize=(5, 3.2), dpi=100)
+    return figure, axes
+
+
+def _save(figure, axes, path, xlabel, ylabel, title, legend_size=None):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=8)
+    if legend_size:
+        axes.legend(fontsize=legend_size)
+    figure.tight_layout()
+    figure.savefig(path)
+    _pyplot().close(figure)
+
+
 def plot_resolution(rows, path, label):
     """Resolution against common mode at the three corners, the low-common-mode points included."""
-    pyplot = _pyplot()
-    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = _axes()
     points = [value for row in rows if row.name in ("resolution", "resolution_low_cm") for value in row.values]
     if not points:
         raise DatasheetError("no resolution values to plot")
@@ -213,20 +228,13 @@ def plot_resolution(rows, path, label):
         missed = delay >= MISS_NS
         axes.plot(cm[missed], np.full(missed.sum(), 400.0), "x", color=colour, markersize=8)
     axes.axhline(160, color="black", linestyle="--", linewidth=1)
-    axes.set_xlabel("common mode / vdd")
-    axes.set_ylabel("resolution at 2 mV (ns)")
     axes.set_ylim(0, 420)
-    axes.set_title(f"Resolution, {label}", fontsize=8)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(figure, axes, path, "common mode / vdd", "resolution at 2 mV (ns)", f"Resolution, {label}", 8)
 
 
 def plot_droop(values, path, label):
     """Column droop from the clamp's release to each crossing, against the corners' temperatures."""
-    pyplot = _pyplot()
-    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = _axes()
     plotted = False
     for level in (1, 2, 3):
         for kind, style in (("signal", "o-"), ("reset", "s--")):
@@ -238,13 +246,7 @@ def plot_droop(values, path, label):
                 plotted = True
     if not plotted:
         raise DatasheetError("no droop values to plot")
-    axes.set_xlabel("temperature (C) of the corner")
-    axes.set_ylabel("column droop (mV)")
-    axes.set_title(f"Column droop, {label}", fontsize=8)
-    axes.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(figure, axes, path, "temperature (C) of the corner", "column droop (mV)", f"Column droop, {label}", 6)
 
 
 def read_sample_figures(run_dir, bench, pattern, name):
@@ -263,19 +265,14 @@ def read_sample_figures(run_dir, bench, pattern, name):
 
 
 def plot_offset(changes, path, label, limit_mv=12.0):
-    pyplot = _pyplot()
-    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = _axes()
     if not changes:
         raise DatasheetError("no offset samples to plot")
     data = np.array(list(changes.values()))
     axes.hist(data, bins=max(5, int(math.sqrt(data.size)) + 1), color="tab:blue")
-    axes.set_xlabel("offset change 0.2 V to 0.8 V (mV)")
-    axes.set_ylabel("samples")
-    axes.set_title(f"Offset change at slow, {data.size} samples with a figure, {label}", fontsize=8)
     axes.axvline(0, color="black", linewidth=0.5)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(figure, axes, path, "offset change 0.2 V to 0.8 V (mV)", "samples",
+          f"Offset change at slow, {data.size} samples with a figure, {label}")
 
 
 def read_inl(path):
@@ -299,8 +296,7 @@ def read_inl(path):
 
 def plot_inl(tables, path, label):
     """The model's INL of every transition at each corner, which is its code transfer less the ideal line."""
-    pyplot = _pyplot()
-    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = _axes()
     for corner, colour in zip(CORNERS, ["tab:green", "tab:blue", "tab:red"]):
         if corner in tables:
             transition, inl = tables[corner]
@@ -310,13 +306,7 @@ def plot_inl(tables, path, label):
         raise DatasheetError("no INL tables to plot")
     for limit in (-1, 1):
         axes.axhline(limit, color="black", linestyle="--", linewidth=1)
-    axes.set_xlabel("code transition")
-    axes.set_ylabel("INL (LSB)")
-    axes.set_title(f"Model code-density INL, {label}", fontsize=8)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(figure, axes, path, "code transition", "INL (LSB)", f"Model code-density INL, {label}", 7)
 
 
 def main(argv=None):

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from naha_column import model
-from naha_column.conversion import FAILURE, Job, JobError, run
+from naha_column.conversion import FAILURE, Job, JobError, run, signoff_paths
 from naha_column.waveform import WaveformError, edges, evaluations, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -379,12 +379,10 @@ def main(argv=None):
     parser.add_argument("--parallel", type=int, default=int(os.environ.get("NAHA_MODEL_JOBS", 2)),
                         help="ngspice jobs at a time (default: NAHA_MODEL_JOBS, else 2)")
     args = parser.parse_args(argv)
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    except KeyError as error:
-        print(f"model_bench: {error.args[0]} is not set; run this bench through signoff", file=sys.stderr)
+    paths = signoff_paths("model_bench")
+    if paths is None:
         return 1
+    header, netlist, folder = paths
 
     started = time.monotonic()
     try:
