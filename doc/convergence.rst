@@ -245,7 +245,8 @@ reltol 1e-4, 0.5 ns  13           306
 
 The sample crosses at count 13, inside the window, and lands on the same
 count at every ceiling, so the reset-count deck runs at the 2 ns ceiling.
-This is the run of the present comparator (``make convergence-reset``,
+This is the run of the present comparator, extracted, with the pixel, bias
+block and ramp generator as schematics (``make convergence-reset``,
 samples 1 and 2 counted 13 and 14). An earlier run of this study on the
 comparator before its late clock driver was changed made no crossing at
 all, so it showed only that the window and the decisions hold. The CPU

@@ -47,6 +47,16 @@ Benches
   second pin, where the kit's subcircuits read A VGND VNB VPB VPWR X. The
   outputs sat at 0.49 V and the
   column drew 117 mW. Fixed in column.spice.
+- The first resolution deck driven through the pixel's follower and
+  ramp_gen turned slow, cm = vdd from 60.1 ns into a miss (``signoff sim
+  signoff/column.toml resolution --corner slow``, schematic pixel and
+  ramp_gen, extracted comparator). The pixel's reset release lifted the
+  column by about 6 mV after the clamp had settled, and at cm = vdd the
+  clamp NMOS had too little gate drive to take it out, so the comparator
+  saw +5.2 mV where -2 mV was wanted. The deck now trims its drive to the
+  wanted difference of inp - inn at each evaluating edge with the
+  comparator idle, and the same point reads 59.74 ns (comparator note,
+  resolution through the column's drives).
 
 Noise
 -----
@@ -377,11 +387,18 @@ with the comparator, level shifter and coupling network extracted.
   entry above on ``ck_late`` lifting x and y), which the offset bench also
   found at 0.2 V. The fix is that entry's, and the mismatch run is to be
   repeated after it.
+  Repeated on the present comparator with all 50 samples (``make
+  reset-mismatch``, extracted comparator), 12 columns cross at count 0 and
+  20 make no crossing, so 32 of 50 still clip. The late clock driver's fix
+  did not reach this, and the feedback race below is its cause (offset,
+  still missed).
 
 Model
 -----
 
-- The first agreement run at typical read 7 LSB (model 37, 141, 241 against
+- The first agreement run at typical (``NAHA_COLUMN_JOBS=2 signoff sim
+  signoff/column.toml agreement --corner tt``, model parameters from
+  schematic and extracted block runs) read 7 LSB (model 37, 141, 241 against
   the transistors' 38, 145, 248). The model's ramp deck loaded the ramp as
   the ramp bench does, a bare 1 pF MIM into 31 fF, and gave a step of
   1.999 mV where the column measured 1.942 mV. The extracted coupling
