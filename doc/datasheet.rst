@@ -40,7 +40,8 @@ controller's ports are listed in the controller note.
 Port            Direction  Function
 ==============  =========  ==================================================
 pd              in/out     photodiode node (the diode is placed by the user)
-col             out        column line, for observation
+col             out        column line, which must carry the pixel array's
+                           capacitance (1 pF in every bench)
 row_sel         in         row select, 3.3 V levels
 row_rst_n       in         pixel reset, active low, 3.3 V levels
 ibias           in         bias current, 0.5 uA into the bias block
@@ -93,8 +94,19 @@ slow    ss       0 C   0.95 V  1.62 V  3.14 V  high
 fast    ff       70 C  1.05 V  1.98 V  3.46 V  low
 ======  =======  ====  ======  ======  ======  ===========
 
+The column line carries 1 pF of pixel array, to which the ramp capacitor is
+matched, so that the comparator's kickback meets equal impedances behind the
+two coupling capacitors. With only the subcircuit's wire load on the column
+line, the column side floats behind the follower while the comparator
+regenerates, and the conversion fails its code-error row at typical.
+
 Results
 -------
+
+Every figure is taken with 1 pF on the column line. The ramp_bow row comes
+from the ramp bench, which puts a 31 fF MIM capacitor in place of the
+comparator's input behind the coupling capacitor. The model note gives the
+bow in the column's own load.
 
 .. include:: datasheet_results.rst
 

@@ -4,8 +4,10 @@ Front end
 The front end is the 3T pixel, the bias block and the ramp generator. All
 three are xschem schematics in ``xschem/`` and are netlisted by
 ``make netlists``. Every bias comes from the bench's 0.5 uA into ``ibias``,
-and none of the three blocks is a feedback amplifier or self-biased, so they
-need no stability or start-up run.
+and no block is self-biased, so none needs a start-up run. One node is held
+by a feedback loop: ``vpb`` comes from a flipped follower, whose PMOS
+follower M37 drives the gate of the shunt M39 that sinks the node's current.
+No stability run of that loop is made.
 
 Pixel
 -----
@@ -112,6 +114,11 @@ over the corners, which keeps M5 and M6 in saturation over the whole ramp
 With the clamp open the ramp node carries C1, the series pair of the 1 pF
 coupling capacitor and the comparator input, and the switch junctions,
 1.03 pF in all.
+
+The ramp bench's ``bow_lsb`` below is taken with a 31 fF MIM capacitor
+(W and L 3.8 um) in place of the comparator's input behind the coupling
+capacitor. The ramp bows more in the column's own load, the comparator and
+the extracted coupling network, and the model note gives that bow (results).
 
 Levels at the ports
 -------------------

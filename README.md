@@ -37,7 +37,11 @@ The table comes from CI's `signoff run signoff/column.toml`, in the
 folder (`CI=true`, an empty HOME). The comparator, level shifter and
 coupling network are extracted, and the pixel, bias block and ramp
 generator are schematics, so signoff labels the figures "schematic" because
-the bias block is not drawn. inl is the model's, with its parameters from
+the bias block is not drawn. Every figure is taken with 1 pF on the column
+line, the pixel array's capacitance, which the conversion needs (datasheet,
+operating conditions). ramp_bow comes from the ramp bench, with a 31 fF MIM
+capacitor in place of the comparator's input, and the model note gives the
+bow in the column's own load. inl is the model's, with its parameters from
 block simulations at the same corner. A figure at a corner is the worst over
 the row's points, "miss" is no correct decision within the 200 ns half
 period, and "--" is a corner at which the row is not run. The datasheet
