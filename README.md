@@ -147,17 +147,17 @@ benches, and `make convergence-column`,
 `-overload`, `-overload-ci`, `-resolution` and `-reset` the time-step studies.
 
 `.ci/run` installs the apt and Python packages that it needs and calls
-`make test`. In a fresh clone of commit 7c1018f beside a copy of the shared
+`make test`. In a fresh clone of commit 97618d8 beside a copy of the shared
 folder, started with `CI=true` and an empty HOME on 8 cores, it ran for
-about 5900 s (about 100 minutes, against an aim of 30) and exited 1, because
-the column configuration ended `SIGNOFF FAIL` on its planted ramp-mirror
-fault, which signoff asks to be listed while the inl row misses at slow. The
-row was then added to signoff/pending. The whole of CI was not run again.
-`signoff run signoff/column.toml --only faults` on a fresh clone was
-stopped before its end, because it reruns every row without the faults
-first, so the new row is not confirmed by a run. The column configuration's rows
-took 5088 s of that run, most of it the nine column conversions, the
-agreement bench's three, the 50 offset samples and the three overload runs.
+4798 s (about 80 minutes, against an aim of 30) and exited 0. The column and
+comparator configurations ended `SIGNOFF OPEN`, with every failed item on
+signoff/pending, among them the planted ramp-mirror fault, which signoff
+judges only where the inl row passes without it. The coupling network's and
+level shifter's ended `SIGNOFF PASS`. Every figure of the table above came
+out the same, to the digits printed, as in the run of commit 7c1018f. The column configuration's
+rows took 4146 s of that run and its faults 366 s, most of it the nine column
+conversions, the agreement bench's three, the 50 offset samples and the
+three overload runs.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and
 d_cosim, xschem, Magic, Netgen, KLayout's Python module, Verilator, Icarus
