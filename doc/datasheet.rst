@@ -96,17 +96,18 @@ fast    ff       70 C  1.05 V  1.98 V  3.46 V  low
 
 The column line carries 1 pF of pixel array, to which the ramp capacitor is
 matched, so that the comparator's kickback meets equal impedances behind the
-two coupling capacitors. With only the subcircuit's wire load on the column
-line, the column side floats behind the follower while the comparator
-regenerates, and the conversion fails its code-error row at typical.
+two coupling capacitors. Every figure below is taken with that load. In a
+review run at typical, with the drawn blocks extracted and only the
+subcircuit's wire load on the column line, the column side floated behind
+the follower while the comparator regenerated, and the conversion failed
+its code-error row.
 
 Results
 -------
 
-Every figure is taken with 1 pF on the column line. The ramp_bow row comes
-from the ramp bench, which puts a 31 fF MIM capacitor in place of the
-comparator's input behind the coupling capacitor. The model note gives the
-bow in the column's own load.
+The ramp_bow row comes from the ramp bench, which puts a 31 fF MIM
+capacitor in place of the comparator's input behind the coupling capacitor.
+The model note gives the bow in the column's own load.
 
 .. include:: datasheet_results.rst
 

@@ -115,10 +115,10 @@ With the clamp open the ramp node carries C1, the series pair of the 1 pF
 coupling capacitor and the comparator input, and the switch junctions,
 1.03 pF in all.
 
-The ramp bench's ``bow_lsb`` below is taken with a 31 fF MIM capacitor
-(W and L 3.8 um) in place of the comparator's input behind the coupling
-capacitor. The ramp bows more in the column's own load, the comparator and
-the extracted coupling network, and the model note gives that bow (results).
+The ramp bench measures ``bow_lsb`` with a MIM capacitor in place of the
+comparator's input (benches below). The ramp bows more in the column's own
+load, the comparator and the extracted coupling network, and the model note
+gives that bow (results).
 
 Levels at the ports
 -------------------
@@ -156,7 +156,8 @@ a failing value when a measure or the run itself fails.
 
 - ``benches/ramp.sp`` runs the bias block and the ramp generator for 288
   steps after a reset, with the ramp loaded through a 1 pF coupling
-  capacitor into a 31 fF node that only an open clamp switch ties to vrst. The
+  capacitor into a 31 fF MIM capacitor (W and L 3.8 um), in place of the
+  comparator's input, which only an open clamp switch ties to vrst. The
   switch lines come from kit buffers. The step size ``lsb_mv`` is the rise
   from one step after the release to the end of the ramp, divided by 287.
   The first step is left out because the reset switch's charge injection
