@@ -154,10 +154,10 @@ comparator configurations ended `SIGNOFF OPEN`, with every failed item on
 signoff/pending, among them the planted ramp-mirror fault, which signoff
 judges only where the inl row passes without it. The coupling network's and
 level shifter's ended `SIGNOFF PASS`. Every figure of the table above came
-out the same, to the digits printed, as in the run of commit 7c1018f. The column configuration's
-rows took 4146 s of that run and its faults 366 s, most of it the nine column
-conversions, the agreement bench's three, the 50 offset samples and the
-three overload runs.
+out the same, to the digits printed, as in the run of commit 7c1018f. The
+column configuration's rows took 4146 s of that run and its faults 366 s,
+most of it the nine column conversions, the agreement bench's three, the 50
+offset samples and the three overload runs.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and
 d_cosim, xschem, Magic, Netgen, KLayout's Python module, Verilator, Icarus
